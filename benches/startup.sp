@@ -13,14 +13,14 @@ rtrim2 vdd trim2 1k
 rtrim3 0 trim3 1k
 
 xbias vdd 0 iref trim0 trim1 trim2 trim3 i0a i0b ima irep ivref imv ich iring sonchaos_bias
-xchaos vdd 0 ich ima a b sonchaos_chaos
-xmvib vdd 0 a b a b irep ivref imv vg vg slow sonchaos_mvib
+xchaos vdd 0 ich ima ia ib sonchaos_chaos
+xmvib vdd 0 i0a i0b ia ib irep ivref imv vg vg slow sonchaos_mvib
 
 * the ring's input diode stands for the ring, which start-up does not need
 xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * slow loaded by the sampler clock and the synchroniser's first stage
-xsampler slow fast 0 0 vdd vdd raw sky130_fd_sc_hd__dfxtp_1
+xsampler slow 0 0 0 vdd vdd raw sky130_fd_sc_hd__dfxtp_1
 xsync clk slow vdd 0 0 vdd vdd meta sky130_fd_sc_hd__dfstp_1
 rclk clk 0 1k
 

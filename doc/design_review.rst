@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by arithmetic on the kit's model files and without simulation. A second reading of the plan added the cases C1 to C4. Each finding below shows a failing case in the plan, the change that answers it, and the bench or run that covers it now. A finding whose covering test belongs to a part that is not built yet says so, and that part is on the pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+   * - R1
+     - A cross-coupled steering pair with a tail larger than 2 I0 + Ima keeps its side after M1 and M2 swap, so the drains never cross and slow stops. A smaller tail leaves f almost independent of I0.
+     - high
+     - No steering pair. The drain loads are triode pfets whose gate comes from a replica loop holding a drop of Vref = Iref Rref, so f = (I0 + Ima/2) / (4 C Vref). M1 and M2 are sized for gm Rload of at least 2.
+     - stability bench (loop_stability) at every corner; the trimmed and untrimmed runs of the jitter bench count slow edges at two codes a corner
+   * - R2
+     - A five-transistor comparator with its inputs near VDD has an output low of 0.7 to 1.0 V, near the inverter's threshold, so slow never reaches the rails.
+     - high
+     - nfet-input comparator with a mirror load, a pfet common-source second stage with an nfet sink, then the output inverter.
+     - startup bench at every corner (startup_slow counts rail-to-rail edges and prints comp_low_v)
+   * - R3
+     - With ia + ib fixed, chaos slower than a period cancels between the two half periods. At a swing of half of I0, sigma/T is 3 to 6%, about 4 fast periods.
+     - high
+     - MA1 and MA2 are steered fully from a tail of 2 I0 taken from the trimmed mirror. The chaos spectral peak is placed at 0.5 to 1 times the slow frequency. The sigma budget is 10% of the period.
+     - jitter bench at every corner (sigma_fast_periods); model agreement once the model exists
+   * - R4
+     - A 4-bit trim spanning 0.70 to 1.35 of the typical frequency cannot keep its steps under 5%, and one 16-period count scatters by about 2.5%.
+     - medium
+     - I0 = Iu (20 + code), 0.74 to 1.30 of tt, steps of 2.9 to 5%. The search averages 8 counter reads a code.
+     - `make trim` and its model test (not built yet)
+   * - R5
+     - A trim table keyed by the FET process alone gives a die with its passives at the other corner a code 27% off, and the held-code drift over supply and temperature was never tested.
+     - medium
+     - The table is keyed by each corner's models (process, res, cap), crossings included. The search runs at 1.8 V and 27 C with those models, and the code is then held.
+     - jitter bench at ss_cold and ff_hot with held codes; crossing runs (the committed table is not built yet, so the codes are provisional)
+   * - R6
+     - Small starving devices give a ring duty sigma of about 0.6% over mismatch at ss_cold, so few 20-seed draws keep every seed within 49 to 51%.
+     - high
+     - Duty sigma budget 0.3%: starving nfets of at least 8 um2, pfets of at least 20 um2, and a buffer threshold sigma of at most 7 mV.
+     - ring bench over 20 seeds at ss_cold (ring_duty_mismatch)
+   * - R7
+     - The whole-macro transient needs about 3e5 steps and 9 to 30 CPU minutes, against a 15-minute budget.
+     - high
+     - Ring limited to 150 to 250 MHz, period counter kept out of the transistor netlist until it is built, the macro bench timed and given its minutes.
+     - macro bench at tt, its CPU time in the README
+   * - R8
+     - 100 blocks of 20,000 bits are 2e6 slow periods; an interpreted model takes 12 to 60 minutes a corner.
+     - medium
+     - The model is compiled with Verilator, and the binding 20-block figures come from the first 20 of the 100 blocks.
+     - one model run at tt with its CPU time (not built yet)
+   * - R9
+     - A reset released while slow is high gives a false rising edge two clk cycles later, capturing raw before any sample.
+     - medium
+     - The synchroniser and edge-detect flops reset to 1, rnd resets to 0, and rnd_valid rises only after a true slow edge.
+     - Icarus reset test with slow held high through the release (logic bench, not built yet); the RTL already has these reset values
+   * - R10
+     - If slow stops, the period counter waits forever, count_done never rises and the trim procedure hangs.
+     - medium
+     - The counter saturates at 2047 counted from count_start and raises count_done then.
+     - logic bench with slow held low after count_start (counter not built yet)
