@@ -32,7 +32,7 @@ proc run_deck {name body} {
     puts $handle ".end"
     close $handle
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1 << ""} message]} {
+    if {[catch {exec ngspice -b $deck << "" >& $log} message]} {
         fail "ngspice failed on $name (see $log): $message"
     }
     set handle [open $log]
@@ -43,13 +43,13 @@ proc run_deck {name body} {
     }
 }
 
-proc core_body {name code stop} {
+proc core_body {name code stop {extra {}} {vectors {v(slow)}}} {
     set levels {}
     for {set bit 0} {$bit < 4} {incr bit} {
         lappend levels [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
     }
     lassign $levels trim0 trim1 trim2 trim3
-    return [string map [list @TRIM0@ $trim0 @TRIM1@ $trim1 @TRIM2@ $trim2 @TRIM3@ $trim3 @STOP@ $stop @NAME@ $name] {
+    return [string map [list @TRIM0@ $trim0 @TRIM1@ $trim1 @TRIM2@ $trim2 @TRIM3@ $trim3 @STOP@ $stop @NAME@ $name @EXTRA@ $extra @VECTORS@ $vectors] {
 vramp ramp 0 pwl(0 0 1u {vdd})
 rsupply ramp vdd 1
 iref vdd iref 10u
@@ -64,12 +64,13 @@ xmvib vdd 0 i0a i0b ia ib irep ivref imv vg vg slow sonchaos_mvib
 xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsampler slow 0 0 0 vdd vdd raw sky130_fd_sc_hd__dfxtp_1
 xsync 0 slow vdd 0 0 vdd vdd meta sky130_fd_sc_hd__dfstp_1
+@EXTRA@
 .control
-save v(slow)
+save @VECTORS@
 tran 2n @STOP@ uic
 set wr_singlescale
 set wr_vecnames
-wrdata @NAME@.dat v(slow)
+wrdata @NAME@.dat @VECTORS@
 .endc
 }]
 }

@@ -19,4 +19,4 @@ set periods [llength [measure::crossings [measure::window $t $t 5e-6 15e-6] [mea
 puts "bits = [llength $bits]"
 puts "minority_bits = [measure::minority $bits]"
 puts "slow_rising_edges = $periods"
-puts "bit_string = [join $bits {}]"
+puts "sampled [join $bits {}]"

@@ -34,7 +34,7 @@ foreach item [split $list ,] {
 set title [join $pairs ", "]
 
 set script [string map [list @DATA@ $data @OUT@ $out.tmp @TITLE@ $title] {
-set terminal pngcairo size 900,900 font ",10"
+set terminal pngcairo size 800,800 font ",9" noenhanced
 set output "@OUT@"
 set multiplot layout 3,1 title "sonchaos macro, schematic, tt 1.8 V 27 C: @TITLE@"
 set key off
@@ -47,10 +47,11 @@ set xlabel "time (us)"
 set ylabel "slow (V)"
 set xrange [5:15]
 plot "@DATA@" every 4 using ($1*1e6):5 with lines lc rgb "#7f3f00"
-set title "captured bits: rnd (line) and rnd_valid (marks)"
+set title "captured bits: rnd (line), rnd_valid pulses (marks)"
+set yrange [-0.2:2.1]
 set ylabel "V"
 plot "@DATA@" every 4 using ($1*1e6):3 with lines lc rgb "#2f5f2f", \
-     "@DATA@" every 4 using ($1*1e6):($4 > 0.9 ? $4 : 1/0) with points pt 7 ps 0.4 lc rgb "#aa0000"
+     "@DATA@" every 4 using ($1*1e6):($4 > 0.9 ? 2.0 : 1/0) with points pt 7 ps 0.4 lc rgb "#aa0000"
 unset multiplot
 }]
 set handle [open "|gnuplot 2>@stderr" w]
