@@ -33,7 +33,8 @@ test: logic pending signoff test-tcl
 
 sim: logic
 	mkdir -p build/sim
-	signoff sim $(CONFIG) macro --corner tt | tee build/sim/macro_tt.txt
+	signoff sim $(CONFIG) macro --corner tt > build/sim/macro_tt.txt || { cat build/sim/macro_tt.txt; exit 1; }
+	cat build/sim/macro_tt.txt
 	tclsh scripts/plot_macro.tcl $(MACRO_RUN) build/sim/macro_tt.txt doc/macro_tt.png
 
 clean:

@@ -35,7 +35,7 @@ cdone count_done 0 5f
 .control
 save v(clk) v(rnd) v(rnd_valid) v(xdut.slow) v(xdut.fast) v(xdut.xchaos.x) v(xdut.xchaos.xb)
 + v(xdut.xchaos.y) v(xdut.xchaos.yb) v(xdut.xchaos.z) v(xdut.xchaos.zb) i(vramp)
-tran 50p 15u uic
+tran 100p 15u uic
 meas tran idd_avg avg i(vramp) from=5u to=15u
 let idd_ua = -1e6 * idd_avg
 print idd_ua

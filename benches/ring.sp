@@ -21,7 +21,7 @@ xsampler clk fast 0 0 VDD VDD raw sky130_fd_sc_hd__dfxtp_1
 
 .control
 save v(fast) v(VDD)
-tran 1p 420n 0 20p
+tran 1p 700n 0 20p
 linearize v(fast) v(VDD)
 
 * rising edges 11 and 51 from a running count of rising crossings

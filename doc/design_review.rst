@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - A cross-coupled steering pair with a tail larger than 2 I0 + Ima keeps its side after M1 and M2 swap, so the drains never cross and slow stops. A smaller tail leaves f almost independent of I0.
      - high
      - No steering pair. The drain loads are triode pfets whose gate comes from a replica loop holding a drop of Vref = Iref Rref, so f = (I0 + Ima/2) / (4 C Vref). M1 and M2 are sized for gm Rload of at least 2.
-     - stability bench (loop_stability) at every corner; the trimmed and untrimmed runs of the jitter bench count slow edges at two codes a corner
+     - stability bench (loop_stability) at every corner; the trim_span bench runs codes 0, 7 and 15 at every corner (trim_follows_code)
    * - R2
      - A five-transistor comparator with its inputs near VDD has an output low of 0.7 to 1.0 V, near the inverter's threshold, so slow never reaches the rails.
      - high

@@ -208,6 +208,34 @@ proc measure::value_at {times values t} {
     return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
 }
 
+# values at other time points, such as those of a second run
+proc measure::resample {times values targets} {
+    set result {}
+    foreach t $targets {
+        lappend result [value_at $times $values $t]
+    }
+    return $result
+}
+
+# largest absolute difference of two waveforms on the same time points, from..to
+proc measure::max_difference {times first second from to} {
+    check_pair $times $first
+    check_pair $times $second
+    set largest {}
+    foreach t $times a $first b $second {
+        if {$t >= $from && $t <= $to} {
+            set difference [expr {abs($a - $b)}]
+            if {$largest eq {} || $difference > $largest} {
+                set largest $difference
+            }
+        }
+    }
+    if {$largest eq {}} {
+        error "measure: no point between $from and $to"
+    }
+    return $largest
+}
+
 # the bits of data at each strobe time where valid is high, read against level
 proc measure::bits {times data valid strobes level} {
     set result {}

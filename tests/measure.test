@@ -122,6 +122,31 @@ test minority-not-bit {a value other than 0 or 1 fails} -body {
     measure::minority {0 1 2}
 } -returnCodes error -match glob -result {*not a bit*}
 
+test resample-known {a ramp resampled at midpoints gives the midpoint values} -body {
+    measure::resample {0 1 2 3} {0 10 20 40} {0.5 2.5 3}
+} -result {5.0 30.0 40}
+
+test resample-outside {a time past the end of the source fails} -body {
+    measure::resample {0 1 2} {0 1 2} {1 2.5}
+} -returnCodes error -match glob -result {*outside*}
+
+test max-difference-both-signs {the larger difference wins whichever run is higher} -body {
+    list [measure::max_difference {0 1 2 3} {0 0.5 0 0} {0 0 -0.8 0} 0 3] \
+        [measure::max_difference {0 1 2 3} {0 0 -0.8 0} {0 0.5 0 0} 0 3]
+} -result {0.8 0.8}
+
+test max-difference-window {points outside the window are ignored} -body {
+    measure::max_difference {0 1 2 3} {0 5 0 1} {0 0 0 0} 2 3
+} -result 1
+
+test max-difference-lengths {waveforms of unequal length fail} -body {
+    measure::max_difference {0 1 2} {0 1 2} {0 1} 0 2
+} -returnCodes error -match glob -result {*times against*}
+
+test max-difference-empty {an empty window fails} -body {
+    measure::max_difference {0 1 2} {0 1 2} {0 1 2} 5 6
+} -returnCodes error -match glob -result {*no point*}
+
 test read-table-ok {a wrdata table reads by vector name} -body {
     set table [measure::read_table [file join $cases table_ok.dat]]
     list [dict keys $table] [lindex [measure::column $table v(fast)] 1]
