@@ -65,12 +65,12 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
    * - C1
      - No figure tells chaos from a periodic state. The nonlinear slope is a transistor gm, which moves with temperature far more than the resistors, so a corner can settle on a period-two cycle whose alternating periods still pass the sigma, start-up and poker rows.
      - high
-     - A row of the project's own, chaos_divergence, runs the core twice and moves x by about 1 mV in one run. A chaotic state grows the difference to the attractor's size within 2 us, a periodic one keeps it near 1 mV. The model must fit every coefficient of its equation, the nonlinearity included, from the block runs at each corner.
+     - A row of the project's own, chaos_divergence, runs the core twice and moves x by about 1 mV in one run. A chaotic state grows the difference to the attractor's size within 2 us, a periodic one keeps it near 1 mV. The model must fit every coefficient of its equation, the nonlinearity included, from the block runs at each corner. The whole signoff run on the schematic gives 775, 507 and 1.8 mV at tt, ss_cold and ff_hot, so the ff_hot state is periodic and the row is on the pending list.
      - divergence bench at every corner (chaos_divergence); the model fit (not built yet)
    * - C2
-     - Fully steered chaos switches the capacitor current between I0 and 3 I0 with opposite signs in the two half periods, so the multivibrator can lock to a chaos tone, and the untrimmed chaos frequency would then set the slow frequency at every code.
-     - high
-     - A row of the project's own, trim_follows_code, requires the slow frequency at code 15 to be at least 1.23 times that at code 0 with the chaos running. 1.23 is the least span that brings the plan's untrimmed spread into 1.7 to 2.3 MHz.
+     - Fully steered chaos switches the capacitor current between I0 and 3 I0 with opposite signs in the two half periods, so the multivibrator might lock to a chaos tone, and the untrimmed chaos frequency would then set the slow frequency at every code.
+     - high, not shown
+     - None needed so far. In the whole signoff run on the schematic, with the chaos running, the slow frequency at code 15 is 1.77, 1.54 and 1.50 times that at code 0 at tt, ss_cold and ff_hot, although the chaos is periodic at ff_hot. A row of the project's own, trim_follows_code, keeps at least 1.23, the least span that brings the plan's untrimmed spread into 1.7 to 2.3 MHz.
      - trim_span bench at every corner (trim_follows_code)
    * - C3
      - The duty bench loads the ring buffer with the sampler directly, but the stock flow may buffer the fast port or add hold buffers on it. A buffer with 70 ps between its rise and fall delays moves the duty by about 1% at 200 MHz.
