@@ -32,7 +32,25 @@ Every figure below is from the schematic (junction areas and estimated wire load
 | x difference 2 to 3 us after a 1 mV kick (own row) | 775 mV | at least 100 mV | divergence |
 | slow frequency at codes 0, 7, 15; ratio 15 to 0 (own row) | 1.355, 2.159, 2.403 MHz; 1.774 | ratio at least 1.23 | trim_span |
 
-The slow corners, mismatch and the model are judged by the whole run in CI. What is not met there, and every part that is not built yet, stands in signoff/pending with its figure and reason.
+The whole `signoff run signoff/sonchaos.toml` (CI, schematic) gives these figures at the three corners. The jitter bench uses trim codes 7, 15 and 1 there, and the macro bench code 7.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| slow mean frequency, trimmed (MHz) | 2.124 | 2.009 | 2.719 |
+| slow mean frequency at code 7 (MHz) | 2.124 | 1.607 | 5.441 |
+| slow period sigma (fast periods) | 25.58 | 4.81 | 0.075 |
+| fast to slow ratio | 87.2 | 53.5 | 103.6 |
+| ring frequency (MHz) | 185.2 | 107.5 | 281.8 |
+| ring duty (%) | 50.10 | 51.35 | 50.02 |
+| chaos peak to peak after start-up (mV) | 841 | 976 | 794 |
+| slow full edges, 3 to 5 us | 8 | 6 | 22 |
+| replica loop phase margin (deg) | 70.4 | 65.1 | 78.3 |
+| minority bits, macro | 9 | 8 | 27 |
+| macro supply current (uA) | 218 | 202 | 247 |
+| x divergence after a 1 mV kick (mV) | 775 | 507 | 1.8 |
+| code 15 over code 0 frequency | 1.774 | 1.537 | 1.500 |
+
+The chaos is periodic at ff_hot and stays in one scroll at ss_cold, and the ring misses its duty at ss_cold (51.35% nominal, 50.35 to 52.78% over 20 mismatch seeds). These rows, and every part that is not built yet, stand in signoff/pending with their figures and reasons.
 
 ![macro run at tt](doc/macro_tt.png)
 
