@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] core.tcl]
+source [file join $root benches ring_post.tcl]
 
 # provisional trim codes, one a corner, until the trim search on the model exists
 set codes {tt 7 ss_cold 15 ff_hot 1}
@@ -16,12 +17,7 @@ set ring [join [lrange [split [read $handle] \n] 1 end] \n]
 close $handle
 regsub {\.end\s*$} [string trimright $ring] {} ring
 run_deck ring $ring
-set handle [open [file join $dir ring.log]]
-set log [read $handle]
-close $handle
-if {![regexp -line {^period_ns = (\S+)$} $log -> ring_period] || ![string is double -strict $ring_period]} {
-    fail "ring run printed no period_ns (see [file join $dir ring.log])"
-}
+set ring_period [dict get [ring_figures [file join $dir ring.dat] $vdd] period_ns]
 
 # trimmed run, long enough for 4 + 64 periods at 1.5 MHz
 set periods [lrange [slow_periods trimmed $code [expr {$settle + 75 / 1.5e6}] [expr {$skip + $count}]] $skip end]

@@ -11,9 +11,9 @@ rtrim1 trim1 trimhi 1k
 rtrim2 trim2 trimhi 1k
 rtrim3 trim3 0 1k
 
-xbias VDD 0 iref trim0 trim1 trim2 trim3 a b ima irep ivref imv ich iring sonchaos_bias
-xchaos VDD 0 ich ima a b sonchaos_chaos
-xmvib VDD 0 a b a b irep ivref imv vamp vg slow sonchaos_mvib
+xbias VDD 0 iref trim0 trim1 trim2 trim3 i0a i0b ima irep ivref imv ich iring sonchaos_bias
+xchaos VDD 0 ich ima ia ib sonchaos_chaos
+xmvib VDD 0 i0a i0b ia ib irep ivref imv vamp vg slow sonchaos_mvib
 xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsampler slow 0 0 0 VDD VDD raw sky130_fd_sc_hd__dfxtp_1
 cslow slow 0 10f
