@@ -21,12 +21,33 @@ cd $dir
 # slow periods count from the end of the start-up window
 set settle 5e-6
 
-proc run_deck {name body} {
+# the corner's models at the trim point, 1.8 V and 27 C
+proc trim_point_header {} {
     global dir env
+    set handle [open $env(SIGNOFF_HEADER)]
+    set text [read $handle]
+    close $handle
+    set temps [regsub -all -line {^\.temp .*$} $text {.temp 27} text]
+    set supplies [regsub -all -line {^\.param vdd=.*$} $text {.param vdd=1.8} text]
+    if {$temps != 1 || $supplies != 1} {
+        fail "the header $env(SIGNOFF_HEADER) holds $temps .temp and $supplies vdd lines, one of each expected"
+    }
+    set path [file join $dir trim_point_header.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc run_deck {name body {header {}}} {
+    global dir env
+    if {$header eq {}} {
+        set header $env(SIGNOFF_HEADER)
+    }
     set deck [file join $dir $name.sp]
     set handle [open $deck w]
     puts $handle "* $name run"
-    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle ".include $header"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
     puts $handle $body
     puts $handle ".end"
@@ -43,46 +64,47 @@ proc run_deck {name body} {
     }
 }
 
+# the core deck of the plain benches, from a supply ramp, at a trim code
 proc core_body {name code stop {extra {}} {vectors {v(slow)}}} {
-    set levels {}
+    global root
+    set trims {}
     for {set bit 0} {$bit < 4} {incr bit} {
-        lappend levels [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+        lappend trims "rtrim$bit [expr {($code >> $bit) & 1 ? "vdd" : "0"}] trim$bit 1k"
     }
-    lassign $levels trim0 trim1 trim2 trim3
-    return [string map [list @TRIM0@ $trim0 @TRIM1@ $trim1 @TRIM2@ $trim2 @TRIM3@ $trim3 @STOP@ $stop @NAME@ $name @EXTRA@ $extra @VECTORS@ $vectors] {
-vramp ramp 0 pwl(0 0 1u {vdd})
-rsupply ramp vdd 1
-iref vdd iref 10u
-rrefpar vdd iref 10meg
-rtrim0 @TRIM0@ trim0 1k
-rtrim1 @TRIM1@ trim1 1k
-rtrim2 @TRIM2@ trim2 1k
-rtrim3 @TRIM3@ trim3 1k
-xbias vdd 0 iref trim0 trim1 trim2 trim3 i0a i0b ima irep ivref imv ich iring sonchaos_bias
-xchaos vdd 0 ich ima ia ib sonchaos_chaos
-xmvib vdd 0 i0a i0b ia ib irep ivref imv vg vg slow sonchaos_mvib
-xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsampler slow 0 0 0 vdd vdd raw sky130_fd_sc_hd__dfxtp_1
-xsync 0 slow vdd 0 0 vdd vdd meta sky130_fd_sc_hd__dfstp_1
-@EXTRA@
-.control
-save @VECTORS@
-tran 2n @STOP@ uic
-set wr_singlescale
-set wr_vecnames
-wrdata @NAME@.dat @VECTORS@
-.endc
-}]
+    return [join [list \
+        ".include [file join $root benches core.cir]" \
+        "vramp ramp 0 pwl(0 0 1u {vdd})" \
+        "rsupply ramp vdd 1" \
+        "iref vdd iref 10u" \
+        "rrefpar vdd iref 10meg" \
+        {*}$trims \
+        "xcore vdd iref trim0 trim1 trim2 trim3 vg vg slow iring sonchaos_core" \
+        "xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
+        $extra \
+        ".control" \
+        "save $vectors" \
+        "tran 2n $stop uic" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata $name.dat $vectors" \
+        ".endc"] \n]
 }
 
-# needed slow periods after start-up at the code, from a run of stop seconds
-proc slow_periods {name code stop needed} {
+# needed slow periods after start-up at the code, from a run of stop seconds,
+# at the corner or at its trim point
+proc slow_periods {name code stop needed {point corner}} {
     global dir vdd settle
-    run_deck $name [core_body $name $code $stop]
+    if {$point eq "trim"} {
+        run_deck $name [core_body $name $code $stop] [trim_point_header]
+        set level 0.9
+    } else {
+        run_deck $name [core_body $name $code $stop]
+        set level [expr {$vdd / 2.0}]
+    }
     set table [measure::read_table [file join $dir $name.dat]]
     set t [measure::column $table time]
     set rises {}
-    foreach edge [measure::crossings $t [measure::column $table v(slow)] [expr {$vdd / 2.0}] rise] {
+    foreach edge [measure::crossings $t [measure::column $table v(slow)] $level rise] {
         if {$edge >= $settle} {
             lappend rises $edge
         }

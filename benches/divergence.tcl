@@ -4,9 +4,9 @@ source [file join [file dirname [info script]] core.tcl]
 # a 25 nA pulse of 10 ns puts 0.25 fC on the 0.25 pF of x
 set kick 5e-6
 set stop 8e-6
-set vectors {v(xchaos.x) v(xchaos.xb)}
+set vectors {v(xcore.xchaos.x) v(xcore.xchaos.xb)}
 run_deck plain [core_body plain 7 $stop {} $vectors]
-run_deck kicked [core_body kicked 7 $stop "ikick 0 xchaos.x pulse(0 25n $kick 1n 1n 10n 1)" $vectors]
+run_deck kicked [core_body kicked 7 $stop "ikick 0 xcore.xchaos.x pulse(0 25n $kick 1n 1n 10n 1)" $vectors]
 
 proc state_x {name} {
     global dir stop
@@ -16,7 +16,7 @@ proc state_x {name} {
         fail "the $name run stopped at [lindex $t end] s"
     }
     set x {}
-    foreach p [measure::column $table v(xchaos.x)] n [measure::column $table v(xchaos.xb)] {
+    foreach p [measure::column $table v(xcore.xchaos.x)] n [measure::column $table v(xcore.xchaos.xb)] {
         lappend x [expr {$p - $n}]
     }
     return [list $t $x]

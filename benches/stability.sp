@@ -1,22 +1,18 @@
 replica loop stability of the multivibrator
+.include core.cir
 
-vdd VDD 0 {vdd}
-iref VDD iref 10u
-rref VDD iref 10meg
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 10meg
 
 * trim code 7
-vtrimhi trimhi 0 {vdd}
-rtrim0 trim0 trimhi 1k
-rtrim1 trim1 trimhi 1k
-rtrim2 trim2 trimhi 1k
-rtrim3 trim3 0 1k
+rtrim0 vdd trim0 1k
+rtrim1 vdd trim1 1k
+rtrim2 vdd trim2 1k
+rtrim3 0 trim3 1k
 
-xbias VDD 0 iref trim0 trim1 trim2 trim3 i0a i0b ima irep ivref imv ich iring sonchaos_bias
-xchaos VDD 0 ich ima ia ib sonchaos_chaos
-xmvib VDD 0 i0a i0b ia ib irep ivref imv vamp vg slow sonchaos_mvib
+xcore vdd iref trim0 trim1 trim2 trim3 vamp vg slow iring sonchaos_core
 xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsampler slow 0 0 0 VDD VDD raw sky130_fd_sc_hd__dfxtp_1
-cslow slow 0 10f
 
 * loop break
 * the choke keeps the loop closed for the operating point and is far above the amplifier's output resistance down to 1 Hz

@@ -1,4 +1,5 @@
-* sonchaos start-up from the supply ramp
+sonchaos core start-up from the supply ramp
+.include core.cir
 
 * supply ramp through 1 ohm
 vramp ramp 0 pwl(0 0 1u {vdd})
@@ -12,24 +13,18 @@ rtrim1 vdd trim1 1k
 rtrim2 vdd trim2 1k
 rtrim3 0 trim3 1k
 
-xbias vdd 0 iref trim0 trim1 trim2 trim3 i0a i0b ima irep ivref imv ich iring sonchaos_bias
-xchaos vdd 0 ich ima ia ib sonchaos_chaos
-xmvib vdd 0 i0a i0b ia ib irep ivref imv vg vg slow sonchaos_mvib
+xcore vdd iref trim0 trim1 trim2 trim3 vg vg slow iring sonchaos_core
 
 * the ring's input diode stands for the ring, which start-up does not need
 xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slow loaded by the sampler clock and the synchroniser's first stage
-xsampler slow 0 0 0 vdd vdd raw sky130_fd_sc_hd__dfxtp_1
-xsync clk slow vdd 0 0 vdd vdd meta sky130_fd_sc_hd__dfstp_1
-rclk clk 0 1k
-
 .control
-save v(slow) v(xchaos.x) v(xchaos.xb) v(xmvib.comp)
+save v(slow) v(xcore.xchaos.x) v(xcore.xchaos.xb) v(xcore.xmvib.comp)
 tran 2n 5u uic
 set wr_singlescale
 set wr_vecnames
-let chaos_x = v(xchaos.x) - v(xchaos.xb)
-wrdata startup.dat v(slow) chaos_x v(xmvib.comp)
+let chaos_x = v(xcore.xchaos.x) - v(xcore.xchaos.xb)
+let comp = v(xcore.xmvib.comp)
+wrdata startup.dat v(slow) chaos_x comp
 .endc
 .end

@@ -11,7 +11,7 @@ set edges [measure::full_edges $t $slow [expr {0.1 * $vdd}] [expr {0.9 * $vdd}] 
 set chaos [measure::column $table chaos_x]
 set swing [measure::peak_to_peak $t $chaos 4e-6 5e-6]
 
-set comp [measure::window $t [measure::column $table v(xmvib.comp)] 3e-6 5e-6]
+set comp [measure::window $t [measure::column $table comp] 3e-6 5e-6]
 
 puts [format "chaos_pp_mv = %.1f" [expr {1000 * $swing}]]
 puts "slow_full_edges = $edges"

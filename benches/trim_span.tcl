@@ -1,13 +1,17 @@
 source [file join [file dirname [info script]] core.tcl]
 
-# slow frequency at the lowest, typical and highest codes; a multivibrator
-# pulled by the chaos would not follow the code
+# slow frequency at the lowest, typical and highest codes, 64 periods each,
+# so the step ratios show a multivibrator pulled or locked by the chaos
+set skip 4
+set count 64
 set figures {}
 foreach code {0 7 15} {
-    set periods [lrange [slow_periods code$code $code [expr {$settle + 20 / 1.0e6}] 16] 4 end]
+    set periods [lrange [slow_periods code$code $code [expr {$settle + ($skip + $count + 7) / 1.2e6}] [expr {$skip + $count}]] $skip end]
     dict set figures $code [expr {1e-6 / [measure::mean $periods]}]
 }
 foreach code {0 7 15} {
     puts [format "slow_freq_code${code}_mhz = %.4f" [dict get $figures $code]]
 }
+puts [format "trim_step_low = %.4f" [expr {[dict get $figures 7] / [dict get $figures 0]}]]
+puts [format "trim_step_high = %.4f" [expr {[dict get $figures 15] / [dict get $figures 7]}]]
 puts [format "trim_ratio = %.4f" [expr {[dict get $figures 15] / [dict get $figures 0]}]]

@@ -1,11 +1,4 @@
-.subckt sonchaos_mvib VDD VSS i0a i0b ia ib irep ivref imv vamp vg slow
-
-* pin jumpers
-* the sink and chaos pins are separate ports on the nets a and b, so short poly jumpers join them
-xja0 i0a a VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ about 100 ohm, 1 mv at 10 ua
-xja1 ia a VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ jumper
-xjb0 i0b b VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ jumper
-xjb1 ib b VSS sky130_fd_pr__res_high_po w=5.73 l=0.5 $ jumper
+.subckt sonchaos_mvib VDD VSS a b irep ivref imv vamp vg slow
 
 * cross-coupled pair
 * m1 is 5% wider than m2 so the supply ramp leaves the symmetric state
