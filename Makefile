@@ -5,13 +5,26 @@ CONFIG := signoff/sonchaos.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_RUN := build/signoff/sonchaos.sim.macro/spec/macro/tt
 
-.PHONY: all logic test test-tcl signoff pending sim clean
+APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
+
+.PHONY: all logic test test-tcl signoff pending sim crossings tools plot-tools clean
 
 all: logic
 
+# packages from debian; yosys, ngspice, signoff and the kit come with the machine image
+tools:
+	@command -v tclsh >/dev/null || { apt-get update -qq && $(APT_INSTALL) tcl; }
+	@for tool in yosys ngspice signoff; do \
+		command -v $$tool >/dev/null || { echo "make: $$tool is not installed; it comes with the machine image" >&2; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/sky130A || { echo "make: no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
+
+plot-tools: tools
+	@command -v gnuplot >/dev/null || { apt-get update -qq && $(APT_INSTALL) gnuplot-nox; }
+
 logic: build/logic/sonchaos_logic.spice
 
-build/logic/sonchaos_logic.v: rtl/sonchaos_logic.sv scripts/synth_logic.tcl
+build/logic/sonchaos_logic.v: rtl/sonchaos_logic.sv scripts/synth_logic.tcl | tools
 	mkdir -p build/logic
 	SYNTH_RTL=$< SYNTH_LIBERTY=$(LIBERTY) SYNTH_OUT=$@ TMPDIR=/tmp \
 		yosys -q -l build/logic/synth.log -c scripts/synth_logic.tcl
@@ -19,7 +32,7 @@ build/logic/sonchaos_logic.v: rtl/sonchaos_logic.sv scripts/synth_logic.tcl
 build/logic/sonchaos_logic.spice: build/logic/sonchaos_logic.v tcl/vlog2spice.tcl
 	tclsh tcl/vlog2spice.tcl $< $(KIT_CELLS) $@
 
-test-tcl:
+test-tcl: tools
 	tclsh tests/all.tcl
 
 pending:
@@ -31,11 +44,15 @@ signoff: logic
 
 test: logic pending signoff test-tcl
 
-sim: logic
+sim: logic plot-tools
 	mkdir -p build/sim
 	signoff sim $(CONFIG) macro --corner tt > build/sim/macro_tt.txt || { cat build/sim/macro_tt.txt; exit 1; }
 	cat build/sim/macro_tt.txt
 	tclsh scripts/plot_macro.tcl $(MACRO_RUN) build/sim/macro_tt.txt doc/macro_tt.png
+
+crossings: logic
+	signoff run signoff/sonchaos_crossings.toml; status=$$?; \
+	tclsh scripts/crossings_table.tcl build/signoff/sonchaos_crossings doc/crossings.md || exit 1; exit $$status
 
 clean:
 	rm -rf build
