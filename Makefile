@@ -1,15 +1,18 @@
+.SECONDEXPANSION:
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/sonchaos.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_RUN := build/signoff/sonchaos.sim.macro/spec/macro/tt
+DRAWN := sonchaos_mvib
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
-.PHONY: all logic test test-tcl signoff pending sim crossings tools plot-tools clean
+.PHONY: all logic layout test test-tcl signoff pending sim crossings tools plot-tools clean
 
-all: logic
+all: logic layout
 
 # packages from debian; yosys, ngspice, signoff and the kit come with the machine image
 tools:
@@ -32,6 +35,16 @@ build/logic/sonchaos_logic.v: rtl/sonchaos_logic.sv scripts/synth_logic.tcl | to
 build/logic/sonchaos_logic.spice: build/logic/sonchaos_logic.v tcl/vlog2spice.tcl
 	tclsh tcl/vlog2spice.tcl $< $(KIT_CELLS) $@
 
+layout: $(foreach block,$(DRAWN),build/layout/$(block)/$(block).gds)
+
+build/layout/%.gds: layout/draw.tcl spice/$$(notdir $$*).spice | tools
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	LAYOUT_BLOCK=$(notdir $*) LAYOUT_NETLIST=spice/$(notdir $*).spice LAYOUT_OUT=$(dir $@) \
+		$(MAGIC) layout/draw.tcl > $(dir $@)draw.log 2>&1 || { tail -20 $(dir $@)draw.log; exit 1; }
+	grep "^draw: " $(dir $@)draw.log
+	test -f $@
+
 test-tcl: tools
 	tclsh tests/all.tcl
 
@@ -39,18 +52,18 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: logic
+signoff: logic layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: logic pending signoff test-tcl
+test: logic layout pending signoff test-tcl
 
-sim: logic plot-tools
+sim: logic layout plot-tools
 	mkdir -p build/sim
 	signoff sim $(CONFIG) macro --corner tt > build/sim/macro_tt.txt || { cat build/sim/macro_tt.txt; exit 1; }
 	cat build/sim/macro_tt.txt
 	tclsh scripts/plot_macro.tcl $(MACRO_RUN) build/sim/macro_tt.txt doc/macro_tt.png
 
-crossings: logic
+crossings: logic layout
 	signoff run signoff/sonchaos_crossings.toml; status=$$?; \
 	tclsh scripts/crossings_table.tcl build/signoff/sonchaos_crossings doc/crossings.md || exit 1; exit $$status
 

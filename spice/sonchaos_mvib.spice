@@ -73,5 +73,4 @@ xmc7 comp imv VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmo1 slow comp VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives clk pin and 15 ff
 xmo2 slow comp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice n for equal edges
 
-.include wires/sonchaos_mvib.spice
 .ends sonchaos_mvib

@@ -1,0 +1,498 @@
+# draws one analog block of sonchaos from its schematic with the kit's device generators
+# rows of devices, each row with a channel of metal3 tracks above it, metal2 risers
+# from every terminal to its net's track, and metal2 columns on the right joining channels
+
+proc fail {message} {
+    puts stderr "draw: $message"
+    exit 1
+}
+
+foreach name {LAYOUT_BLOCK LAYOUT_NETLIST LAYOUT_OUT} {
+    if {![info exists env($name)]} {
+        fail "$name is not set"
+    }
+}
+set block $env(LAYOUT_BLOCK)
+set out [file normalize $env(LAYOUT_OUT)]
+set netlist [file normalize $env(LAYOUT_NETLIST)]
+file mkdir $out
+cd $out
+
+# units: 1 = 5 nm, as magic reports the box
+proc um {value} {return [expr {round($value * 200.0)}]}
+proc at {x1 y1 x2 y2} {
+    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum [expr {$value / 200.0}]}]
+}
+proc paint_box {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# design rules used here
+set via1_size [um 0.26]
+set via1_pad [um 0.43]
+set via2_size [um 0.28]
+set riser_width [um 0.26]
+set track_width [um 0.5]
+set track_pitch [um 1.0]
+set column_pitch [um 1.0]
+set device_gap [um 1.6]
+set channel_margin [um 1.6]
+set row_limit [um 160]
+
+# schematic
+proc read_subckt {path name} {
+    if {[catch {open $path} handle]} {
+        fail "cannot read $path"
+    }
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        regsub {\s+\$\s.*$} $line {} line
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set inside 0
+    set ports {}
+    set devices {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set ports [lrange $words 2 end]
+        } elseif {$first eq ".ends" && $inside} {
+            return [list $ports $devices]
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            set nets {}
+            set params {}
+            foreach word [lrange $words 1 end] {
+                if {[regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    dict set params $key $value
+                } else {
+                    lappend nets $word
+                }
+            }
+            set model [lindex $nets end]
+            lappend devices [dict create name [lindex $words 0] model $model nets [lrange $nets 0 end-1] params $params]
+        }
+    }
+    fail "no subcircuit $name in $path"
+}
+
+# generator and its parameters for one schematic device
+proc generator {device} {
+    set model [dict get $device model]
+    set params [dict get $device params]
+    switch -- $model {
+        sky130_fd_pr__nfet_01v8 - sky130_fd_pr__pfet_01v8 {
+            set fingers [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+            set width [expr {[dict get $params w] / double($fingers)}]
+            set values [dict merge [sky130::${model}_defaults] [list w $width l [dict get $params l] nf $fingers \
+                topc 1 botc 0 viagl 100]]
+            return [list $model $values]
+        }
+        sky130_fd_pr__res_high_po {
+            set width [dict get $params w]
+            set names {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73}
+            if {![dict exists $names $width]} {
+                fail "[dict get $device name]: res_high_po has no generator of width $width"
+            }
+            set generator sky130_fd_pr__res_high_po_[dict get $names $width]
+            set values [dict merge [sky130::${generator}_defaults] [list w $width l [dict get $params l] guard 1 viagl 100]]
+            return [list $generator $values]
+        }
+        sky130_fd_pr__cap_mim_m3_1 {
+            set values [dict merge [sky130::${model}_defaults] [list w [dict get $params w] l [dict get $params l] \
+                bconnect 0 tconnect 0]]
+            return [list $model $values]
+        }
+    }
+    fail "[dict get $device name]: no generator for $model"
+}
+
+# rectangles of a generated cell, by layer, in its own coordinates
+proc cell_rects {def} {
+    set handle [open $def.mag]
+    set layer {}
+    set rects {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2] && $layer ne "checkpaint"} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $handle
+    return $rects
+}
+
+proc extent {rectlist} {
+    set box {}
+    foreach rect $rectlist {
+        lassign $rect x1 y1 x2 y2
+        if {$box eq {}} {
+            set box $rect
+        } else {
+            lassign $box a1 b1 a2 b2
+            set box [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
+        }
+    }
+    return $box
+}
+
+# touching rectangles of one layer joined into shapes, each given by its extent
+proc shapes {rectlist} {
+    set groups {}
+    foreach rect $rectlist {
+        lassign $rect x1 y1 x2 y2
+        set joined [list $rect]
+        set rest {}
+        foreach group $groups {
+            set touch 0
+            foreach other $group {
+                lassign $other a1 b1 a2 b2
+                if {$x1 <= $a2 && $a1 <= $x2 && $y1 <= $b2 && $b1 <= $y2} {
+                    set touch 1
+                    break
+                }
+            }
+            if {$touch} {
+                set joined [concat $joined $group]
+            } else {
+                lappend rest $group
+            }
+        }
+        set groups [concat $rest [list $joined]]
+    }
+    return [lmap group $groups {extent $group}]
+}
+
+# terminals of a generated device in its own coordinates: net, via centre, and the metal that reaches the via
+proc terminals {device def} {
+    global via1_pad via1_size
+    set rects [cell_rects $def]
+    set all [extent [concat {*}[dict values $rects]]]
+    lassign $all ex1 ey1 ex2 ey2
+    set nets [dict get $device nets]
+    set stub_x [expr {$ex2 + [um 0.3] + $via1_size / 2}]
+    set found {}
+    switch -glob -- [dict get $device model] {
+        *fet_01v8 {
+            lassign $nets drain gate source body
+            set diffusion [extent [concat {*}[lmap layer {ndiff pdiff ndiffc pdiffc} {
+                expr {[dict exists $rects $layer] ? [dict get $rects $layer] : [continue]}
+            }]]]
+            lassign $diffusion dx1 dy1 dx2 dy2
+            set stripes {}
+            set pads {}
+            foreach shape [shapes [dict get $rects metal1]] {
+                lassign $shape x1 y1 x2 y2
+                if {$x2 < $dx1} {
+                    lappend found [list $body [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2}] {} 1]
+                } elseif {$y1 >= $dy2} {
+                    lappend pads $shape
+                } else {
+                    lappend stripes $shape
+                }
+            }
+            set index 0
+            foreach shape [lsort -integer -index 0 $stripes] {
+                lassign $shape x1 y1 x2 y2
+                lappend found [list [expr {$index % 2 ? $drain : $source}] [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2}] {} 1]
+                incr index
+            }
+            lassign [extent $pads] px1 py1 px2 py2
+            set centre [expr {($py1 + $py2) / 2}]
+            lappend found [list $gate $stub_x $centre [list [list metal1 $px1 $py1 [expr {$stub_x + $via1_size / 2}] $py2]] 1]
+            if {[llength $stripes] < 2 || [llength $pads] < 1 || [llength $found] != [llength $stripes] + 2} {
+                fail "[dict get $device name]: unexpected metal1 in the generated $def"
+            }
+        }
+        *res_high_po* {
+            set ends [shapes [dict get $rects xpolycontact]]
+            lassign [extent $ends] rx1
+            foreach shape [shapes [dict get $rects metal1]] {
+                lassign $shape x1 y1 x2 y2
+                if {$x2 < $rx1} {
+                    lappend found [list [lindex $nets 2] [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2}] {} 1]
+                }
+            }
+            if {[llength $ends] != 2 || [llength $found] != 1} {
+                fail "[dict get $device name]: unexpected ends or guard in the generated $def"
+            }
+
+            set ends [lsort -integer -decreasing -index 3 $ends]
+            lassign [lindex $ends 0] x1 y1 x2 y2
+            lappend found [list [lindex $nets 0] [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2 - 5}] {} 1]
+            lassign [lindex $ends 1] x1 y1 x2 y2
+            lappend found [list [lindex $nets 1] $stub_x [expr {$y1 + $via1_pad / 2 + 5}] \
+                [list [list metal1 [expr {$x1 + 10}] [expr {$y1 + 5}] [expr {$stub_x + $via1_size / 2}] [expr {$y1 + 5 + $via1_pad}]]] 1]
+        }
+        *cap_mim* {
+            lassign [extent [dict get $rects mimcap]] cx1 cy1 cx2 cy2
+            lassign [extent [dict get $rects metal3]] mx1 my1 mx2 my2
+            set tab [expr {$cx1 + [um 1.0]}]
+            set pad_low [expr {$cy2 + [um 1.4]}]
+            set pad_high [expr {$pad_low + [um 1.1]}]
+            set top_via [expr {$pad_high - [um 0.25]}]
+            lappend found [list [lindex $nets 0] $tab $top_via [list \
+                [list metal4 [expr {$tab - [um 0.2]}] [expr {$cy2 - [um 1.0]}] [expr {$tab + [um 0.2]}] [expr {$pad_low + [um 0.5]}]] \
+                [list metal3 [expr {$tab - [um 0.2]}] $pad_low [expr {$tab + [um 0.2]}] $pad_high] \
+                [list via3 [expr {$tab - [um 0.16]}] [expr {$pad_low + [um 0.09]}] [expr {$tab + [um 0.16]}] [expr {$pad_low + [um 0.41]}]] \
+                [list via2 [expr {$tab - [um 0.14]}] [expr {$top_via - [um 0.14]}] [expr {$tab + [um 0.14]}] [expr {$top_via + [um 0.14]}]] \
+                [list metal2 [expr {$tab - [um 0.14]}] [expr {$top_via - [um 0.225]}] [expr {$tab + [um 0.14]}] [expr {$top_via + [um 0.225]}]]] 0]
+            set plate [expr {($cx2 + $mx2) / 2}]
+            set plate_via [expr {$my2 - [um 0.5]}]
+            lappend found [list [lindex $nets 1] $plate $plate_via [list \
+                [list via2 [expr {$plate - [um 0.14]}] [expr {$plate_via - [um 0.14]}] [expr {$plate + [um 0.14]}] [expr {$plate_via + [um 0.14]}]] \
+                [list metal2 [expr {$plate - [um 0.14]}] [expr {$plate_via - [um 0.225]}] [expr {$plate + [um 0.14]}] [expr {$plate_via + [um 0.225]}]]] 0]
+        }
+    }
+    set paints [concat {*}[lmap terminal $found {lindex $terminal 3}]]
+    return [list [extent [concat [list $all] [lmap paint $paints {lrange $paint 1 end}]]] $found]
+}
+
+# device order by row; a dummy copies its reference with every pin on the reference's body
+set plans {
+    sonchaos_mvib {
+        {dummy:xm1a xm1a xm2a xm2b xm1b dummy:xm1b}
+    }
+    sonchaos_chaos {}
+}
+if {![dict exists $plans $block]} {
+    fail "no row plan for $block"
+}
+lassign [read_subckt $netlist $block] ports devices
+
+# a long resistor is drawn as straight pieces in series, because a bent one extracts to another length
+set pieces {}
+foreach device $devices {
+    set params [dict get $device params]
+    if {[dict get $device model] ne "sky130_fd_pr__res_high_po" || [dict get $params l] <= 60} {
+        lappend pieces $device
+        continue
+    }
+    set count [expr {int(ceil([dict get $params l] / 60.0))}]
+    lassign [dict get $device nets] first last body
+    set name [dict get $device name]
+    for {set piece 1} {$piece <= $count} {incr piece} {
+        set from [expr {$piece == 1 ? $first : "${name}_$piece"}]
+        set to [expr {$piece == $count ? $last : "${name}_[expr {$piece + 1}]"}]
+        lappend pieces [dict create name ${name}_$piece model [dict get $device model] nets [list $from $to $body] \
+            params [dict replace $params l [expr {[dict get $params l] / $count}]] piece_of $name]
+    }
+}
+set devices $pieces
+set by_name {}
+foreach device $devices {
+    dict set by_name [dict get $device name] $device
+    if {[dict exists $device piece_of]} {
+        dict lappend pieces_of [dict get $device piece_of] [dict get $device name]
+    }
+}
+
+# rows: the plan first, then every other device by kind, wrapped at the row limit
+set rows {}
+set listed {}
+set dummies 0
+foreach row [dict get $plans $block] {
+    set names {}
+    foreach name $row {
+        if {[regexp {^dummy:(\S+)$} $name -> reference]} {
+            set device [dict get $by_name $reference]
+            set body [lindex [dict get $device nets] 3]
+            set name dummy[incr dummies]
+            dict set by_name $name [dict replace $device name $name nets [list $body $body $body $body]]
+        } elseif {[info exists pieces_of] && [dict exists $pieces_of $name]} {
+            lappend names {*}[dict get $pieces_of $name]
+            lappend listed {*}[dict get $pieces_of $name]
+            continue
+        } elseif {![dict exists $by_name $name]} {
+            fail "the row plan names $name, which $block does not hold"
+        }
+        lappend names $name
+        lappend listed $name
+    }
+    lappend rows $names
+}
+foreach kind {nfet pfet res_high_po cap_mim} {
+    set names {}
+    foreach device $devices {
+        set name [dict get $device name]
+        if {$name ni $listed && [string match *${kind}* [dict get $device model]]} {
+            lappend names $name
+            lappend listed $name
+        }
+    }
+    if {[llength $names]} {
+        lappend rows $names
+    }
+}
+foreach device $devices {
+    if {[dict get $device name] ni $listed} {
+        fail "[dict get $device name] ([dict get $device model]) has no place"
+    }
+}
+
+# devices drawn apart, then read back
+load $block -force
+set geometry {}
+set staged 0
+foreach name [concat {*}$rows] {
+    lassign [generator [dict get $by_name $name]] gen values
+    set staging [um [expr {500 * [incr staged]}]]
+    at $staging 0 $staging 0
+    magic::gencell sky130::$gen $name {*}$values
+    set def [instance list celldef $name]
+    writeall force $def
+    dict set geometry $name [terminals [dict get $by_name $name] $def]
+}
+
+# x along each row; a row wider than the limit is split
+set placed_rows {}
+foreach row $rows {
+    set x 0
+    set current {}
+    foreach name $row {
+        lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
+        if {$x > 0 && $x + $ex2 - $ex1 > $row_limit} {
+            lappend placed_rows $current
+            set current {}
+            set x 0
+        }
+        lappend current [list $name $x]
+        set x [expr {$x + $ex2 - $ex1 + $device_gap}]
+    }
+    lappend placed_rows $current
+}
+
+# rows from the bottom, each with its channel above
+set y 0
+set channels {}
+set right 0
+foreach row $placed_rows {
+    set height 0
+    foreach item $row {
+        lassign [lindex [dict get $geometry [lindex $item 0]] 0] ex1 ey1 ex2 ey2
+        set height [expr {max($height, $ey2 - $ey1)}]
+    }
+    set reached {}
+    foreach item $row {
+        lassign $item name x
+        lassign [dict get $geometry $name] extent found
+        lassign $extent ex1 ey1 ex2 ey2
+        set dx [expr {$x - $ex1}]
+        set dy [expr {$y - $ey1}]
+        select cell $name
+        move to [format %.3fum [expr {$x / 200.0}]] [format %.3fum [expr {$y / 200.0}]]
+        set right [expr {max($right, $x + $ex2 - $ex1 + [um 1.0])}]
+        foreach terminal $found {
+            lassign $terminal net tx ty paints via
+            set moved {}
+            foreach paint $paints {
+                lassign $paint layer x1 y1 x2 y2
+                lappend moved [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+            }
+            lappend reached [list $net [expr {$tx + $dx}] [expr {$ty + $dy}] $moved $via]
+        }
+    }
+    set bottom [expr {$y + $height + $channel_margin}]
+    set nets [lsort -unique [lmap terminal $reached {lindex $terminal 0}]]
+    set order [lsort -integer -index 1 [lmap net $nets {
+        list $net [tcl::mathfunc::min {*}[lmap terminal $reached {expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}}]]
+    }]]
+    set tracks {}
+    set index 0
+    foreach entry $order {
+        dict set tracks [lindex $entry 0] [expr {$bottom + $index * $track_pitch + $track_pitch / 2}]
+        incr index
+    }
+    lappend channels [list $reached $tracks]
+    set y [expr {$bottom + $index * $track_pitch + $channel_margin}]
+}
+
+# nets in more than one channel get a column on the right
+set columns {}
+foreach channel $channels {
+    dict for {net track} [lindex $channel 1] {
+        dict lappend seen $net $track
+    }
+}
+foreach net [dict keys $seen] {
+    if {[llength [dict get $seen $net]] > 1} {
+        dict set columns $net [expr {$right + [dict size $columns] * $column_pitch}]
+    }
+}
+
+# risers, vias and tracks
+proc via2_at {x y} {
+    paint_box metal2 [expr {$x - [um 0.14]}] [expr {$y - [um 0.225]}] [expr {$x + [um 0.14]}] [expr {$y + [um 0.225]}]
+    paint_box via2 [expr {$x - [um 0.14]}] [expr {$y - [um 0.14]}] [expr {$x + [um 0.14]}] [expr {$y + [um 0.14]}]
+}
+set label_at {}
+foreach channel $channels {
+    lassign $channel reached tracks
+    set spans {}
+    foreach terminal $reached {
+        lassign $terminal net x y paints via
+        foreach paint $paints {
+            paint_box {*}$paint
+        }
+        set half [expr {$via ? $via1_size / 2 : [um 0.14]}]
+        if {$via} {
+            paint_box metal1 [expr {$x - $half}] [expr {$y - $via1_pad / 2}] [expr {$x + $half}] [expr {$y + $via1_pad / 2}]
+            paint_box metal2 [expr {$x - $half}] [expr {$y - $via1_pad / 2}] [expr {$x + $half}] [expr {$y + $via1_pad / 2}]
+            paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
+        set track [dict get $tracks $net]
+        paint_box metal2 [expr {$x - $half}] $y [expr {$x + $half}] $track
+        via2_at $x $track
+        dict lappend spans $net $x
+    }
+    dict for {net xs} $spans {
+        set low [tcl::mathfunc::min {*}$xs]
+        set high [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $columns $net]} {
+            set high [dict get $columns $net]
+            via2_at $high [dict get $tracks $net]
+        }
+        set track [dict get $tracks $net]
+        paint_box metal3 [expr {$low - $track_width / 2}] [expr {$track - $track_width / 2}] [expr {$high + $track_width / 2}] [expr {$track + $track_width / 2}]
+        if {![dict exists $label_at $net]} {
+            dict set label_at $net [list $high $track]
+        }
+    }
+}
+dict for {net x} $columns {
+    set ys [dict get $seen $net]
+    paint_box metal2 [expr {$x - [um 0.14]}] [expr {[tcl::mathfunc::min {*}$ys] - [um 0.225]}] [expr {$x + [um 0.14]}] [expr {[tcl::mathfunc::max {*}$ys] + [um 0.225]}]
+}
+
+# ports labelled on their tracks
+set index 0
+foreach port $ports {
+    if {![dict exists $label_at $port]} {
+        fail "port $port reaches no device"
+    }
+    lassign [dict get $label_at $port] x track
+    at [expr {$x - [um 0.2]}] [expr {$track - [um 0.2]}] [expr {$x + [um 0.2]}] [expr {$track + [um 0.2]}]
+    label $port c metal3
+    port make [incr index]
+}
+
+select top cell
+drc check
+drc catchup
+puts "draw: $block, [llength [concat {*}$rows]] devices, [llength $channels] rows, drc errors [drc list count total]"
+save $block
+gds write $block.gds
+quit -noprompt
