@@ -31,8 +31,6 @@ proc paint_box {layer x1 y1 x2 y2} {
 # design rules used here
 set via1_size [um 0.26]
 set via1_pad [um 0.43]
-set via2_size [um 0.28]
-set riser_width [um 0.26]
 set track_width [um 0.5]
 set track_pitch [um 1.0]
 set column_pitch [um 1.0]
