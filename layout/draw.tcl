@@ -36,7 +36,6 @@ set track_pitch [um 1.0]
 set column_pitch [um 1.0]
 set device_gap [um 1.6]
 set channel_margin [um 1.6]
-set row_limit [um 160]
 
 # schematic
 proc read_subckt {path name} {
@@ -275,18 +274,18 @@ lassign [read_subckt $netlist $block] ports devices
 set pieces {}
 foreach device $devices {
     set params [dict get $device params]
-    if {[dict get $device model] ne "sky130_fd_pr__res_high_po" || [dict get $params l] <= 60} {
+    if {[dict get $device model] ne "sky130_fd_pr__res_high_po" || [dict get $params l] <= 30} {
         lappend pieces $device
         continue
     }
-    set count [expr {int(ceil([dict get $params l] / 60.0))}]
+    set count [expr {int(ceil([dict get $params l] / 30.0))}]
     lassign [dict get $device nets] first last body
     set name [dict get $device name]
     for {set piece 1} {$piece <= $count} {incr piece} {
         set from [expr {$piece == 1 ? $first : "${name}_$piece"}]
         set to [expr {$piece == $count ? $last : "${name}_[expr {$piece + 1}]"}]
         lappend pieces [dict create name ${name}_$piece model [dict get $device model] nets [list $from $to $body] \
-            params [dict replace $params l [expr {[dict get $params l] / $count}]] piece_of $name]
+            params [dict replace $params l [expr {double([dict get $params l]) / $count}]] piece_of $name]
     }
 }
 set devices $pieces
@@ -355,11 +354,34 @@ foreach name [concat {*}$rows] {
     dict set geometry $name [terminals [dict get $by_name $name] $def]
 }
 
-# x along each row; a row wider than the limit is split
+# rows no wider than the widest planned row, and near a square block
+set area 0
+set widest 0
+foreach name [concat {*}$rows] {
+    lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
+    set area [expr {$area + ($ex2 - $ex1 + $device_gap) * ($ey2 - $ey1 + 2 * $channel_margin)}]
+    set widest [expr {max($widest, $ex2 - $ex1)}]
+}
+set row_limit [expr {max($widest, sqrt($area))}]
+foreach row [lrange $rows 0 [llength [dict get $plans $block]]-1] {
+    set width 0
+    foreach name $row {
+        lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
+        set width [expr {$width + $ex2 - $ex1 + $device_gap}]
+    }
+    set row_limit [expr {max($row_limit, $width)}]
+}
+
+# x along each row; the unplanned rows fill up to the limit
 set placed_rows {}
+set planned [llength [dict get $plans $block]]
+set current {}
+set x 0
 foreach row $rows {
-    set x 0
-    set current {}
+    if {[llength $placed_rows] < $planned} {
+        set current {}
+        set x 0
+    }
     foreach name $row {
         lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
         if {$x > 0 && $x + $ex2 - $ex1 > $row_limit} {
@@ -370,6 +392,13 @@ foreach row $rows {
         lappend current [list $name $x]
         set x [expr {$x + $ex2 - $ex1 + $device_gap}]
     }
+    if {[llength $placed_rows] < $planned} {
+        lappend placed_rows $current
+        set current {}
+        set x 0
+    }
+}
+if {[llength $current]} {
     lappend placed_rows $current
 }
 
