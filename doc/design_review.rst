@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by arithmetic on the kit's model files and without simulation. A second reading of the plan added the cases C1 to C4. Each finding below shows a failing case in the plan, the change that answers it, and the bench or run that covers it now. A finding whose covering test belongs to a part that is not built yet says so, and that part is on the pending list (signoff/pending).
+The plan was reviewed before any circuit existed, by arithmetic on the kit's model files and without simulation. A second reading of the plan added the cases C1 to C4, and the review of revision 2 added R11 to R15. Each finding below shows a failing case in the plan, the change that answers it, and the bench or run that covers it now. A finding whose covering test belongs to a part that is not built yet says so, and that part is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +69,9 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - divergence bench at every corner (chaos_divergence); the model fit (not built yet)
    * - C2
      - Fully steered chaos switches the capacitor current between I0 and 3 I0 with opposite signs in the two half periods, so the multivibrator might lock to a chaos tone, and the untrimmed chaos frequency would then set the slow frequency at every code.
-     - high, not shown
-     - None needed so far. In the whole signoff run on the schematic, with the chaos running, the slow frequency at code 15 is 1.77, 1.54 and 1.50 times that at code 0 at tt, ss_cold and ff_hot, although the chaos is periodic at ff_hot. A row of the project's own, trim_follows_code, keeps at least 1.23, the least span that brings the plan's untrimmed spread into 1.7 to 2.3 MHz.
-     - trim_span bench at every corner (trim_follows_code)
+     - high
+     - Confirmed by the first circuit. Where its chaos was periodic the multivibrator locked to it: at ff_hot code 7 gave 5.4405 MHz and code 1 gave 2.7194 MHz (exactly 2:1), and at one crossing codes 0, 7 and 15 all gave 4.00 MHz. Its own row trim_follows_code passed there with a lock ratio of 1.50, so a span alone cannot tell a locked multivibrator. The fix is revision 2: a chaos core whose coefficients are ratios, so it stays chaotic at every corner, a modulation depth of 12 to 20% of the period, and two step ratios per code range held as rows.
+     - trim_span bench (64 periods a code) at every corner and crossing (trim_step_low, trim_step_high); divergence bench at every corner, crossing and ss_cold seed (chaos_divergence, chaos_divergence_mismatch)
    * - C3
      - The duty bench loads the ring buffer with the sampler directly, but the stock flow may buffer the fast port or add hold buffers on it. A buffer with 70 ps between its rise and fall delays moves the duty by about 1% at 200 MHz.
      - medium
@@ -82,3 +82,28 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - medium
      - Only full edges between 3 and 5 us after the ramp starts are counted, and at least two are still required.
      - startup bench at every corner (startup_slow)
+   * - R11
+     - A divide-by-two toggle's duty error is its output's rise delay less its fall delay. The kit flip-flop's clock-to-Q rise and fall differ by 75 to 100 ps at ss, -40 C, 1.60 V, so the sampled signal at 183 MHz would sit near 48.5% at ss_cold before mismatch.
+     - high
+     - No toggle. A duty-cycle loop compares the average at the sampler D pin with VDD/2 and trims the ring's output stage, so it also removes the skew of the stage after the ring. The loop is in the stability bench.
+     - ring bench at every corner, crossing and ss_cold seed (ring_duty, ring_duty_mismatch); stability bench (loop_stability, the lowest margin of both loops)
+   * - R12
+     - A toggle needs the ring at 300 MHz or more for 150 MHz sampled, about 28 CPU minutes for the macro at tt and 31 at ss_cold.
+     - high
+     - The duty loop keeps the ring at the sampled frequency, 150 to 300 MHz.
+     - macro bench CPU time at tt and ss_cold, recorded in the README
+   * - R13
+     - The jerk form's chaotic band needs a sign transition within 10% of its step. A bare pair's transition is about 150 mV at 27 C, which asks x for about 2.5 V differential, while 1.62 V leaves about 1 V.
+     - medium
+     - A gain stage of at least 4 ahead of the sign pair, or form (b) is dropped unless its measured band holds 15% either way.
+     - dc sweep of the sign stage at tt and ff_hot and the x range at ss_cold; `make chaos-band`
+   * - R14
+     - At 20% period sigma a 12-period mean scatters by 5.8%, so a 10% window on the code step ratios cannot tell a pulled multivibrator from scatter.
+     - medium
+     - trim_span averages 64 periods a code.
+     - trim_span bench at every corner and crossing
+   * - R15
+     - The kit's passives alone move f from 0.79 to 1.30 of tt, so I0 = Iu (20 + code) has almost no range to spare, and a step ratio of 1.17 leaves code 15 near 1.85 MHz at the ss trim point, under 1.7 MHz after drift.
+     - medium
+     - Step ratios of at least 1.24 (code 0 to 7) and 1.20 (7 to 15) as project rows; the code must reach 2.0 MHz within half a step at both trim points with a code to spare, with the trim widened to Iu (18 + code) if needed.
+     - trim_span bench at every corner and both trim points (trim_step_low, trim_step_high); the jitter bench's trim search
