@@ -5,7 +5,7 @@ CONFIG := signoff/sonchaos.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_RUN := build/signoff/sonchaos.sim.macro/spec/macro/tt
 
-.PHONY: all logic test test-tcl signoff pending sim clean
+.PHONY: all logic test test-tcl signoff pending sim chaos-band clean
 
 all: logic
 
@@ -36,6 +36,9 @@ sim: logic
 	signoff sim $(CONFIG) macro --corner tt > build/sim/macro_tt.txt || { cat build/sim/macro_tt.txt; exit 1; }
 	cat build/sim/macro_tt.txt
 	tclsh scripts/plot_macro.tcl $(MACRO_RUN) build/sim/macro_tt.txt doc/macro_tt.png
+
+chaos-band:
+	tclsh scripts/chaos_band.tcl
 
 clean:
 	rm -rf build
