@@ -1,12 +1,12 @@
 source [file join [file dirname [info script]] core.tcl]
 
 # two runs at the typical code, the second with x moved by about 1 mV at 5 us
-# a 55 nA pulse of 10 ns puts 0.55 fC on the 0.55 pF of x
+# a 35 nA pulse of 10 ns puts 0.35 fC on the 0.35 pF of x
 set kick 5e-6
 set stop 8e-6
 set vectors {v(xchaos.x) v(xchaos.xb)}
 run_deck plain [core_body plain 7 $stop {} $vectors]
-run_deck kicked [core_body kicked 7 $stop "ikick 0 xchaos.x pulse(0 55n $kick 1n 1n 10n 1)" $vectors]
+run_deck kicked [core_body kicked 7 $stop "ikick 0 xchaos.x pulse(0 35n $kick 1n 1n 10n 1)" $vectors]
 
 proc state_x {name} {
     global dir stop

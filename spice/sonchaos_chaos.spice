@@ -70,14 +70,14 @@ xrsx1 x xc VSS sky130_fd_pr__res_high_po w=0.35 l=2600 $ common-mode sense and d
 xrsx2 xb xc VSS sky130_fd_pr__res_high_po w=0.35 l=2600 $ common-mode sense and designed loss
 xcfx1 x xc sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the sense pole out of the common-mode loop
 xcfx2 xb xc sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the sense pole out of the common-mode loop
-xcx1 x VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcx2 x VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcx3 x VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcx4 x VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcxb1 xb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcxb2 xb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcxb3 xb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcxb4 xb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
+xcx1 x VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcx2 x VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcx3 x VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcx4 x VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcxb1 xb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcxb2 xb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcxb3 xb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcxb4 xb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xmfx VDD xc xg VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift
 xmtfx xg vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half tail unit
 
@@ -90,14 +90,14 @@ xrsy1 y yc VSS sky130_fd_pr__res_high_po w=0.35 l=2600 $ common-mode sense and d
 xrsy2 yb yc VSS sky130_fd_pr__res_high_po w=0.35 l=2600 $ common-mode sense and designed loss
 xcfy1 y yc sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the sense pole out of the common-mode loop
 xcfy2 yb yc sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the sense pole out of the common-mode loop
-xcy1 y VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcy2 y VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcy3 y VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcy4 y VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcyb1 yb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcyb2 yb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcyb3 yb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcyb4 yb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
+xcy1 y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcy2 y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcy3 y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcy4 y VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcyb1 yb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcyb2 yb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcyb3 yb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcyb4 yb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xmfy VDD yc yg VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift
 xmtfy yg vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half tail unit
 
@@ -110,30 +110,30 @@ xrsz1 z zc VSS sky130_fd_pr__res_high_po w=0.35 l=2600 $ common-mode sense and d
 xrsz2 zb zc VSS sky130_fd_pr__res_high_po w=0.35 l=2600 $ common-mode sense and designed loss
 xcfz1 z zc sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the sense pole out of the common-mode loop
 xcfz2 zb zc sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps the sense pole out of the common-mode loop
-xcz1 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz2 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz3 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz4 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz5 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz6 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz7 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz8 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz9 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz10 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz11 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xcz12 z VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb1 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb2 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb3 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb4 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb5 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb6 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb7 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb8 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb9 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb10 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb11 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
-xczb12 zb VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2 $ unit
+xcz1 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz2 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz3 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz4 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz5 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz6 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz7 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz8 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz9 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz10 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz11 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz12 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb1 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb2 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb3 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb4 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb5 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb6 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb7 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb8 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb9 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb10 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb11 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb12 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xmfz VDD zc zg VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift
 xmtfz zg vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half tail unit
 
