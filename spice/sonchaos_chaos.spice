@@ -22,31 +22,31 @@ xmt vt vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16
 * y into x
 xmxa xb y sxa VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xmxb x yb sxb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xrx sxa sxb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 8 rb
+xrx sxa sxb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 4 rb
 xmtxa sxa vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmtxb sxb vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 
 * z into y
 xmya yb z sya VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xmyb y zb syb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xry sya syb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 8 rb
+xry sya syb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 4 rb
 xmtya sya vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmtyb syb vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 
 * x, y and z out of z
 xmzxa z x szxa VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xmzxb zb xb szxb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xrzx szxa szxb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 8 rb
+xrzx szxa szxb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 4 rb
 xmtzxa szxa vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmtzxb szxb vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmzya z y szya VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xmzyb zb yb szyb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xrzy szya szyb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 8 rb
+xrzy szya szyb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 4 rb
 xmtzya szya vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmtzyb szyb vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmzza z z szza VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xmzzb zb zb szzb VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
-xrzz szza szzb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 8 rb
+xrzz szza szzb VSS sky130_fd_pr__res_high_po w=1.41 l=220 $ 4 rb
 xmtzza szza vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmtzzb szzb vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 
@@ -55,8 +55,8 @@ xmg1 gxb x sg VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xmg2 gx xb sg VSS sky130_fd_pr__nfet_01v8 w=4.2 l=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ 5% wide, moves the sign stage off the symmetric state
 xmtg1 sg vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
 xmtg2 sg vt VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit
-xrg1 VDD gxb VSS sky130_fd_pr__res_high_po w=1.41 l=440 $ 6 rb, gain 6
-xrg2 VDD gx VSS sky130_fd_pr__res_high_po w=1.41 l=440 $ 6 rb
+xrg1 VDD gxb VSS sky130_fd_pr__res_high_po w=1.41 l=440 $ 8 rb, gain near 8
+xrg2 VDD gx VSS sky130_fd_pr__res_high_po w=1.41 l=440 $ 8 rb
 xms1 zb gx ss VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xms2 z gxb ss VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit
 xmts ss vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half tail unit, sets the sign step
@@ -138,9 +138,8 @@ xmfz VDD zc zg VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmtfz zg vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half tail unit
 
 * output pair
-* the cross devices return part of ima, so x steers only a fraction of it
-xma1 ia x ima VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steered
-xma2 ib xb ima VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steered
+xma1 ia x ima VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steered fully within 0.15 v of x
+xma2 ib xb ima VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steered fully within 0.15 v of x
 
 .include wires/sonchaos_chaos.spice
 .ends
