@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
-.PHONY: all logic layout test test-tcl signoff pending sim crossings tools plot-tools clean
+.PHONY: all logic layout test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
 
 all: logic layout
 
@@ -66,6 +66,9 @@ sim: logic layout plot-tools
 crossings: logic layout
 	signoff run signoff/sonchaos_crossings.toml; status=$$?; \
 	tclsh scripts/crossings_table.tcl build/signoff/sonchaos_crossings doc/crossings.md || exit 1; exit $$status
+
+chaos-band: logic layout
+	tclsh scripts/chaos_band.tcl
 
 clean:
 	rm -rf build
