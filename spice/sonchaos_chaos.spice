@@ -122,6 +122,7 @@ xcz9 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xcz10 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xcz11 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xcz12 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xcz13 z VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xczb1 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xczb2 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xczb3 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
@@ -134,6 +135,7 @@ xczb9 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xczb10 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xczb11 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xczb12 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
+xczb13 zb VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ unit
 xmfz VDD zc zg VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift
 xmtfz zg vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half tail unit
 
