@@ -8,7 +8,7 @@ set count 64
 set search_count 32
 
 # i0 in units of the trim step, as the bias block scales it
-set offset_units 20
+set offset_units 18
 
 # ring run at this corner, the ring bench as it is, its includes taken from benches/
 set handle [open [file join $root benches ring.sp]]

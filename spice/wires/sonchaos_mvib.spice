@@ -17,3 +17,7 @@ cw_c1 c1 VSS 2f
 cw_comp comp VSS 2f
 cw_sref sref VSS 1f
 cw_srep srep VSS 1f
+cw_nx nx VSS 1f
+cw_px px VSS 1f
+cw_sh sh VSS 1f
+cw_sb sb VSS 1f
