@@ -13,3 +13,10 @@ An nfet of 0.42/1 um driven by slow was then put on comp, to make the output reg
 ## Schmitt trigger
 
 A Schmitt trigger driving slow directly gave 0.52 ns, because its small feedback devices leave the regeneration weak against the load. The trigger now drives an internal node, and two inverters sized like the old output stage drive slow. Supply current is unchanged, because comp still moves between the rails on the same currents.
+
+| corner | rise 10 to 90% | fall 90 to 10% | multivibrator supply |
+|---|---|---|---|
+| tt | 0.051 ns | 0.041 ns | 38.2 uA |
+| ss_cold | 0.055 ns | 0.046 ns | 37.0 uA |
+
+The edges are taken on slow in the core deck, with the sampler and the synchroniser's first stage as the load, with the step held to 20 ps.
