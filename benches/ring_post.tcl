@@ -1,13 +1,20 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
-# ten ring periods settle, forty are measured at VDD/2 on the sampler's D pin
+# the duty loop settles in the first 400 ns, then forty periods are measured at VDD/2 on the sampler's D pin
 proc ring_figures {path vdd} {
     set table [measure::read_table $path]
     set t [measure::column $table time]
     set fast [measure::column $table v(fast)]
     set level [expr {$vdd / 2.0}]
-    set period [measure::mean [measure::periods $t $fast $level 10 40]]
-    set duty [measure::duty $t $fast $level 10 40]
+    set skip 0
+    foreach rise [measure::crossings $t $fast $level rise] {
+        if {$rise >= 400e-9} {
+            break
+        }
+        incr skip
+    }
+    set period [measure::mean [measure::periods $t $fast $level $skip 40]]
+    set duty [measure::duty $t $fast $level $skip 40]
     return [dict create period_ns [expr {$period * 1e9}] freq_mhz [expr {1e-6 / $period}] duty_pct $duty]
 }
 
