@@ -57,7 +57,7 @@ xmpoa r h3 po VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=
 xmpob VSS g3 po VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ steering
 xmnoa r h3 no VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ steering
 xmnob VDD g3 no VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ steering
-xmnc no vctl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong inversion keeps the loop gain near 1
+xmnc no vctl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long for a loop gain near 0.5 and a faster slew
 xmpr1 o1 r VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ threshold near VDD/2
 xmnr1 o1 r VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ threshold near VDD/2
 xmpr2 drv o1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2:1 for equal edges
@@ -83,7 +83,7 @@ xmn1 md ref tail VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps
 xmn2 vctl avg tail VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 um2 for 1 mV sigma
 xmp1 md md VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for a mirror pole near 30 MHz
 xmp2 vctl md VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for a mirror pole near 30 MHz
-xcc vctl VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ dominant pole, unity gain near 2 MHz
+xcc vctl VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ dominant pole, unity gain near 2 MHz
 
 .include wires/sonchaos_ring.spice
 .ends
