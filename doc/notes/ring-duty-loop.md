@@ -11,3 +11,7 @@ With that nfet at 1/0.5 um in weak inversion the gain from vctl to the mean of f
 ## Local loop in the ac test
 
 The first ac test drove fast from the plant source through 10 ohm. At the operating point the ring's output chain is biased in its high-gain region, and its current into fast closed a second loop inside the ring that the break did not open, so the measured plant gain was 0.005 instead of 0.95 at ff_hot. The plant source now drives fast through 1 mohm, which makes that path negligible.
+
+## Slew from a rail and trim range at 1.62 V
+
+With the 1/1 um trim device and 1.35 pF, some mismatch seeds at ss_cold found an operating point with vctl at VDD, and the amplifier slewed down at about 0.9 V/us, so the duty was still 52 to 56% when the bench measured it. A 0.5/2 um trim device halves the loop gain, which let the capacitor be halved for twice the slew at the same crossing, and the bench now measures after 520 ns. That device needed vctl above the amplifier's reach at ss, 1.62 V, 85 C (48.7%), so it was widened to 1/2 um. With it one seed of 20 at ss_cold still reads 51.1%, which points to a start that has not settled by 520 ns.
