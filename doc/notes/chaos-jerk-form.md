@@ -13,3 +13,7 @@ At a = 0.57 and 0.67 the x state settled on one of the equilibria x = +-1 at tt,
 ## Divergence slower than the bench window
 
 With 1.2 pF states (a time unit near 90 ns) the attractor was a double scroll at tt but the divergence figure stayed between 10 and 50 mV at most points. The largest Lyapunov exponent of the equation is about 0.1 per time unit, so a 1 mV difference grows only about tenfold in the 2 us that the bench allows. The state capacitors were cut to 4 units of 6 um square (about 0.3 pF with the wiring), which brings the time unit near 15 ns at tt. The ss_cold corner still diverges the slowest.
+
+## Slow divergence at ss_cold at a = 1/3
+
+With x and y on 4 units and z on 12 units (a = 1/3), the divergence figure at ss_cold was 31.7 mV on the schematic, and 3 of 20 mismatch seeds there gave 5.4, 61.2 and 76.8 mV. The band sweep showed ss_cold chaotic at every other point from a = 0.283 to 0.383, so the nominal point sat on a slow spot of the band rather than at its edge. The z state was given a thirteenth unit (a = 4/13 = 0.308). The divergence bench then gave 201.9 mV at ss_cold, and its 20 seeds gave 112.4 to 315.9 mV.
