@@ -5,7 +5,7 @@ KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 CONFIG := signoff/sonchaos.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MACRO_RUN := build/signoff/sonchaos.sim.macro/spec/macro/tt
-DRAWN := sonchaos_mvib
+DRAWN := sonchaos_mvib sonchaos_chaos
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq

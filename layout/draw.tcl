@@ -36,6 +36,9 @@ set track_pitch [um 1.0]
 set column_pitch [um 1.0]
 set device_gap [um 1.6]
 set channel_margin [um 1.6]
+set piece_limit 60.0
+set piece_gap [um 0.21]
+set chain_margin [um 0.1]
 
 # schematic
 proc read_subckt {path name} {
@@ -103,7 +106,7 @@ proc generator {device} {
                 fail "[dict get $device name]: res_high_po has no generator of width $width"
             }
             set generator sky130_fd_pr__res_high_po_[dict get $names $width]
-            set values [dict merge [sky130::${generator}_defaults] [list w $width l [dict get $params l] guard 1 viagl 100]]
+            set values [dict merge [sky130::${generator}_defaults] [list w $width l [dict get $device piece] guard 0]]
             return [list $generator $values]
         }
         sky130_fd_pr__cap_mim_m3_1 {
@@ -175,7 +178,7 @@ proc shapes {rectlist} {
 
 # terminals of a generated device in its own coordinates: net, via centre, and the metal that reaches the via
 proc terminals {device def} {
-    global via1_pad via1_size
+    global via1_pad via1_size piece_gap chain_margin
     set rects [cell_rects $def]
     set all [extent [concat {*}[dict values $rects]]]
     lassign $all ex1 ey1 ex2 ey2
@@ -215,24 +218,47 @@ proc terminals {device def} {
             }
         }
         *res_high_po* {
-            set ends [shapes [dict get $rects xpolycontact]]
-            lassign [extent $ends] rx1
-            foreach shape [shapes [dict get $rects metal1]] {
-                lassign $shape x1 y1 x2 y2
-                if {$x2 < $rx1} {
-                    lappend found [list [lindex $nets 2] [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2}] {} 1]
+            set ends [lsort -integer -decreasing -index 3 [shapes [dict get $rects xpolycontact]]]
+            set heads [lsort -integer -decreasing -index 3 [shapes [dict get $rects metal1]]]
+            if {[llength $ends] != 2 || [llength $heads] != 2} {
+                fail "[dict get $device name]: unexpected ends in the generated $def"
+            }
+            lassign [lindex $heads 0] hx1 top_low hx2 top_high
+            lassign [lindex $heads 1] hx1 bottom_low hx2 bottom_high
+            lassign [lindex $ends 0] x1 y1 x2 y2
+            set centre [expr {($x1 + $x2) / 2}]
+            set top_via [expr {$y2 - $via1_pad / 2 - 5}]
+            lassign [lindex $ends 1] x1 y1 x2 y2
+            set bottom_via [expr {$y1 + $via1_pad / 2 + 5}]
+            set count [dict get $device count]
+            set pitch [expr {$ex2 - $ex1 + $piece_gap}]
+            set last [expr {($count - 1) * $pitch}]
+            set ex2 [expr {$ex2 + $last}]
+            set all [list [expr {$ex1 - $chain_margin}] $ey1 [expr {$ex2 + $chain_margin}] $ey2]
+            set stub_x [expr {$ex2 + [um 0.3] + $via1_size / 2}]
+
+            # pieces joined alternately at the top and the bottom
+            set straps {}
+            for {set piece 0} {$piece < $count - 1} {incr piece} {
+                set left [expr {$hx1 + $piece * $pitch}]
+                set right [expr {$hx2 + ($piece + 1) * $pitch}]
+                if {$piece % 2} {
+                    lappend straps [list metal1 $left $bottom_low $right $bottom_high]
+                } else {
+                    lappend straps [list metal1 $left $top_low $right $top_high]
                 }
             }
-            if {[llength $ends] != 2 || [llength $found] != 1} {
-                fail "[dict get $device name]: unexpected ends or guard in the generated $def"
-            }
 
-            set ends [lsort -integer -decreasing -index 3 $ends]
-            lassign [lindex $ends 0] x1 y1 x2 y2
-            lappend found [list [lindex $nets 0] [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2 - 5}] {} 1]
-            lassign [lindex $ends 1] x1 y1 x2 y2
-            lappend found [list [lindex $nets 1] $stub_x [expr {$y1 + $via1_pad / 2 + 5}] \
-                [list [list metal1 [expr {$x1 + 10}] [expr {$y1 + 5}] [expr {$stub_x + $via1_size / 2}] [expr {$y1 + 5 + $via1_pad}]]] 1]
+            # a single piece takes its bottom end out to the right, clear of the riser from its top
+            lassign [dict get $device nets] first second
+            if {$count == 1} {
+                lappend found [list $first $centre $top_via {} 1]
+                lappend found [list $second $stub_x $bottom_via \
+                    [list [list metal1 [expr {$x1 + 10}] [expr {$y1 + 5}] [expr {$stub_x + $via1_size / 2}] [expr {$y1 + 5 + $via1_pad}]]] 1]
+            } else {
+                lappend found [list $first $centre $bottom_via $straps 1]
+                lappend found [list $second [expr {$centre + $last}] [expr {$count % 2 ? $top_via : $bottom_via}] {} 1]
+            }
         }
         *cap_mim* {
             lassign [extent [dict get $rects mimcap]] cx1 cy1 cx2 cy2
@@ -263,38 +289,35 @@ set plans {
     sonchaos_mvib {
         {dummy:xm1a xm1a xm2a xm2b xm1b dummy:xm1b}
     }
-    sonchaos_chaos {}
+    sonchaos_chaos {
+        {xmxa xmxb xmya xmyb xmzxa xmzxb xmzya xmzyb xmzza xmzzb}
+        {xmg1 xmg2 xms1 xms2 xma1 xma2}
+        {xrx xry xrzx xrb xrzy xrzz}
+        {xmtxa xmtxb xmtya xmtyb xmtzxa xmtzxb xmtzya xmtzyb xmtzza xmtzzb}
+        {xmt xmtg1 xmtg2 xmts xmtfx xmtfy xmtfz}
+        {xmr1 xmr2 xmr3 xmr4 xmr5 xmp1 xmp2 xmp3}
+    }
 }
 if {![dict exists $plans $block]} {
     fail "no row plan for $block"
 }
 lassign [read_subckt $netlist $block] ports devices
 
-# a long resistor is drawn as straight pieces in series, because a bent one extracts to another length
-set pieces {}
+# a resistor is drawn as a chain of straight pieces in series, side by side with no guard ring of their own,
+# because a bent one extracts to another length; its body is the substrate
+set chained {}
 foreach device $devices {
-    set params [dict get $device params]
-    if {[dict get $device model] ne "sky130_fd_pr__res_high_po" || [dict get $params l] <= 30} {
-        lappend pieces $device
-        continue
+    if {[dict get $device model] eq "sky130_fd_pr__res_high_po"} {
+        set length [dict get $device params l]
+        set count [expr {int(ceil($length / $piece_limit - 1e-9))}]
+        set device [dict replace $device count $count piece [format %.2f [expr {$length / $count}]]]
     }
-    set count [expr {int(ceil([dict get $params l] / 30.0))}]
-    lassign [dict get $device nets] first last body
-    set name [dict get $device name]
-    for {set piece 1} {$piece <= $count} {incr piece} {
-        set from [expr {$piece == 1 ? $first : "${name}_$piece"}]
-        set to [expr {$piece == $count ? $last : "${name}_[expr {$piece + 1}]"}]
-        lappend pieces [dict create name ${name}_$piece model [dict get $device model] nets [list $from $to $body] \
-            params [dict replace $params l [expr {double([dict get $params l]) / $count}]] piece_of $name]
-    }
+    lappend chained $device
 }
-set devices $pieces
+set devices $chained
 set by_name {}
 foreach device $devices {
     dict set by_name [dict get $device name] $device
-    if {[dict exists $device piece_of]} {
-        dict lappend pieces_of [dict get $device piece_of] [dict get $device name]
-    }
 }
 
 # rows: the plan first, then every other device by kind, wrapped at the row limit
@@ -309,10 +332,6 @@ foreach row [dict get $plans $block] {
             set body [lindex [dict get $device nets] 3]
             set name dummy[incr dummies]
             dict set by_name $name [dict replace $device name $name nets [list $body $body $body $body]]
-        } elseif {[info exists pieces_of] && [dict exists $pieces_of $name]} {
-            lappend names {*}[dict get $pieces_of $name]
-            lappend listed {*}[dict get $pieces_of $name]
-            continue
         } elseif {![dict exists $by_name $name]} {
             fail "the row plan names $name, which $block does not hold"
         }
@@ -348,8 +367,17 @@ foreach name [concat {*}$rows] {
     lassign [generator [dict get $by_name $name]] gen values
     set staging [um [expr {500 * [incr staged]}]]
     at $staging 0 $staging 0
-    magic::gencell sky130::$gen $name {*}$values
-    set def [instance list celldef $name]
+    set device [dict get $by_name $name]
+    if {[dict exists $device count]} {
+        for {set piece 1} {$piece <= [dict get $device count]} {incr piece} {
+            at [expr {$staging + $piece * [um 5]}] 0 [expr {$staging + $piece * [um 5]}] 0
+            magic::gencell sky130::$gen ${name}_$piece {*}$values
+        }
+        set def [instance list celldef ${name}_1]
+    } else {
+        magic::gencell sky130::$gen $name {*}$values
+        set def [instance list celldef $name]
+    }
     writeall force $def
     dict set geometry $name [terminals [dict get $by_name $name] $def]
 }
@@ -419,8 +447,19 @@ foreach row $placed_rows {
         lassign $extent ex1 ey1 ex2 ey2
         set dx [expr {$x - $ex1}]
         set dy [expr {$y - $ey1}]
-        select cell $name
-        move to [format %.3fum [expr {$x / 200.0}]] [format %.3fum [expr {$y / 200.0}]]
+        set device [dict get $by_name $name]
+        if {[dict exists $device count]} {
+            set pieces [dict get $device count]
+            set piece_width [expr {($ex2 - $ex1 - 2 * $chain_margin - ($pieces - 1) * $piece_gap) / $pieces}]
+            for {set piece 1} {$piece <= $pieces} {incr piece} {
+                select cell ${name}_$piece
+                set left [expr {$x + $chain_margin + ($piece - 1) * ($piece_width + $piece_gap)}]
+                move to [format %.3fum [expr {$left / 200.0}]] [format %.3fum [expr {$y / 200.0}]]
+            }
+        } else {
+            select cell $name
+            move to [format %.3fum [expr {$x / 200.0}]] [format %.3fum [expr {$y / 200.0}]]
+        }
         set right [expr {max($right, $x + $ex2 - $ex1 + [um 1.0])}]
         foreach terminal $found {
             lassign $terminal net tx ty paints via
