@@ -34,9 +34,11 @@ set via1_pad [um 0.43]
 set track_width [um 0.5]
 set track_pitch [um 1.0]
 set column_pitch [um 1.0]
+set track_clearance [um 1.2]
 set device_gap [um 1.6]
-set channel_margin [um 1.6]
-set piece_limit 60.0
+set channel_margin [um 1.2]
+set piece_limits {0.35 55.0 0.69 27.5 1.41 27.5 2.85 27.5 5.73 27.5}
+set finger_limit 10.0
 set piece_gap [um 0.21]
 set chain_margin [um 0.1]
 
@@ -93,7 +95,8 @@ proc generator {device} {
     set params [dict get $device params]
     switch -- $model {
         sky130_fd_pr__nfet_01v8 - sky130_fd_pr__pfet_01v8 {
-            set fingers [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+            global finger_limit
+            set fingers [expr {[dict exists $params nf] ? [dict get $params nf] : int(ceil([dict get $params w] / $finger_limit))}]
             set width [expr {[dict get $params w] / double($fingers)}]
             set values [dict merge [sky130::${model}_defaults] [list w $width l [dict get $params l] nf $fingers \
                 topc 1 botc 0 viagl 100]]
@@ -290,12 +293,9 @@ set plans {
         {dummy:xm1a xm1a xm2a xm2b xm1b dummy:xm1b}
     }
     sonchaos_chaos {
-        {xmxa xmxb xmya xmyb xmzxa xmzxb xmzya xmzyb xmzza xmzzb}
-        {xmg1 xmg2 xms1 xms2 xma1 xma2}
-        {xrx xry xrzx xrb xrzy xrzz}
-        {xmtxa xmtxb xmtya xmtyb xmtzxa xmtzxb xmtzya xmtzyb xmtzza xmtzzb}
-        {xmt xmtg1 xmtg2 xmts xmtfx xmtfy xmtfz}
-        {xmr1 xmr2 xmr3 xmr4 xmr5 xmp1 xmp2 xmp3}
+        {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}
+        {xmtzya xmzya xrzy xmzyb xmtzyb xmtzza xmzza xrzz xmzzb xmtzzb xmtg1 xmg1 xmg2 xmtg2 xmts xms1 xms2 xrg1 xrg2}
+        {xrsx1 xrsx2 xrsy1 xrsy2 xrsz1 xrsz2}
     }
 }
 if {![dict exists $plans $block]} {
@@ -309,8 +309,9 @@ set chained {}
 foreach device $devices {
     if {[dict get $device model] eq "sky130_fd_pr__res_high_po"} {
         set length [dict get $device params l]
-        set count [expr {int(ceil($length / $piece_limit - 1e-9))}]
-        set device [dict replace $device count $count piece [format %.2f [expr {$length / $count}]]]
+        set limit [dict get $piece_limits [dict get $device params w]]
+        set count [expr {int(ceil($length / $limit - 1e-9))}]
+        set device [dict replace $device count $count piece [format %.2f [expr {double($length) / $count}]]]
     }
     lappend chained $device
 }
@@ -400,37 +401,55 @@ foreach row [lrange $rows 0 [llength [dict get $plans $block]]-1] {
     set row_limit [expr {max($row_limit, $width)}]
 }
 
-# x along each row; the unplanned rows fill up to the limit
-set placed_rows {}
-set planned [llength [dict get $plans $block]]
-set current {}
-set x 0
-foreach row $rows {
-    if {[llength $placed_rows] < $planned} {
-        set current {}
-        set x 0
-    }
-    foreach name $row {
-        lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
-        if {$x > 0 && $x + $ex2 - $ex1 > $row_limit} {
+# x along each row; the unplanned rows fill up to the limit, widened a little while the last row is nearly empty
+for {set attempt 0} {$attempt < 10} {incr attempt} {
+    set placed_rows {}
+    set planned [llength [dict get $plans $block]]
+    set current {}
+    set x 0
+    foreach row $rows {
+        if {[llength $placed_rows] < $planned} {
+            set current {}
+            set x 0
+        }
+        foreach name $row {
+            lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
+            if {$x > 0 && $x + $ex2 - $ex1 > $row_limit} {
+                lappend placed_rows $current
+                set current {}
+                set x 0
+            }
+            lappend current [list $name $x]
+            set x [expr {$x + $ex2 - $ex1 + $device_gap}]
+        }
+        if {[llength $placed_rows] < $planned} {
             lappend placed_rows $current
             set current {}
             set x 0
         }
-        lappend current [list $name $x]
-        set x [expr {$x + $ex2 - $ex1 + $device_gap}]
     }
-    if {[llength $placed_rows] < $planned} {
+    if {[llength $current]} {
         lappend placed_rows $current
-        set current {}
-        set x 0
     }
-}
-if {[llength $current]} {
-    lappend placed_rows $current
+    if {$x > $row_limit / 4 || [llength $placed_rows] <= $planned + 1} {
+        break
+    }
+    set row_limit [expr {$row_limit * 1.03}]
 }
 
 # rows from the bottom, each with its channel above
+set spread {}
+foreach row $placed_rows {
+    set nets {}
+    foreach item $row {
+        foreach terminal [lindex [dict get $geometry [lindex $item 0]] 1] {
+            lappend nets [lindex $terminal 0]
+        }
+    }
+    foreach net [lsort -unique $nets] {
+        dict incr spread $net
+    }
+}
 set y 0
 set channels {}
 set right 0
@@ -476,12 +495,27 @@ foreach row $placed_rows {
     set order [lsort -integer -index 1 [lmap net $nets {
         list $net [tcl::mathfunc::min {*}[lmap terminal $reached {expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}}]]
     }]]
+
+    # left-edge packing; a net that leaves the row runs on to its column at the right
     set tracks {}
-    set index 0
+    set ends {}
     foreach entry $order {
-        dict set tracks [lindex $entry 0] [expr {$bottom + $index * $track_pitch + $track_pitch / 2}]
-        incr index
+        lassign $entry net low
+        set high [expr {[dict get $spread $net] > 1 ? 1e12 : [tcl::mathfunc::max {*}[lmap terminal $reached {
+            expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}
+        }]]}]
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + $track_clearance > $low} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $index $high
+        }
+        dict set tracks $net [expr {$bottom + $index * $track_pitch + $track_pitch / 2}]
     }
+    set index [llength $ends]
     lappend channels [list $reached $tracks]
     set y [expr {$bottom + $index * $track_pitch + $channel_margin}]
 }
