@@ -235,20 +235,42 @@ proc terminals {device def} {
             set bottom_via [expr {$y1 + $via1_pad / 2 + 5}]
             set count [dict get $device count]
             set pitch [expr {$ex2 - $ex1 + $piece_gap}]
-            set last [expr {($count - 1) * $pitch}]
+            set split [expr {[dict exists $device gap] ? $count / 2 : $count}]
+            set offsets {}
+            for {set piece 0} {$piece < $count} {incr piece} {
+                lappend offsets [expr {($piece >= $split ? $piece + [dict get $device gap] : $piece) * $pitch}]
+            }
+            set last [lindex $offsets end]
             set ex2 [expr {$ex2 + $last}]
             set all [list [expr {$ex1 - $chain_margin}] $ey1 [expr {$ex2 + $chain_margin}] $ey2]
             set stub_x [expr {$ex2 + [um 0.3] + $via1_size / 2}]
 
             # pieces joined alternately at the top and the bottom
+            # the strap across a nested resistor runs outside the heads, clear of the nested ends
             set straps {}
             for {set piece 0} {$piece < $count - 1} {incr piece} {
-                set left [expr {$hx1 + $piece * $pitch}]
-                set right [expr {$hx2 + ($piece + 1) * $pitch}]
+                set left [expr {$hx1 + [lindex $offsets $piece]}]
+                set right [expr {$hx2 + [lindex $offsets $piece+1]}]
+                if {$piece + 1 != $split} {
+                    if {$piece % 2} {
+                        lappend straps [list metal1 $left $bottom_low $right $bottom_high]
+                    } else {
+                        lappend straps [list metal1 $left $top_low $right $top_high]
+                    }
+                    continue
+                }
+                set inner_left [expr {$left + $hx2 - $hx1}]
+                set inner_right [expr {$right - $hx2 + $hx1}]
                 if {$piece % 2} {
-                    lappend straps [list metal1 $left $bottom_low $right $bottom_high]
+                    set outer [expr {$bottom_low - [um 0.5]}]
+                    lappend straps [list metal1 $left $outer $inner_left $bottom_high] \
+                        [list metal1 $inner_right $outer $right $bottom_high] \
+                        [list metal1 $left $outer $right [expr {$outer + [um 0.3]}]]
                 } else {
-                    lappend straps [list metal1 $left $top_low $right $top_high]
+                    set outer [expr {$top_high + [um 0.5]}]
+                    lappend straps [list metal1 $left $top_low $inner_left $outer] \
+                        [list metal1 $inner_right $top_low $right $outer] \
+                        [list metal1 $left [expr {$outer - [um 0.3]}] $right $outer]
                 }
             }
 
@@ -284,7 +306,11 @@ proc terminals {device def} {
         }
     }
     set paints [concat {*}[lmap terminal $found {lindex $terminal 3}]]
-    return [list [extent [concat [list $all] [lmap paint $paints {lrange $paint 1 end}]]] $found]
+    set extent [extent [concat [list $all] [lmap paint $paints {lrange $paint 1 end}]]]
+    if {[string match *res_high_po* [dict get $device model]]} {
+        return [list $extent $found [list $offsets [expr {$ey1 - [lindex $extent 1]}] $pitch]]
+    }
+    return [list $extent $found {}]
 }
 
 # device order by row; a dummy copies its reference with every pin on the reference's body
@@ -293,7 +319,7 @@ set plans {
         {dummy:xm1a xm1a xm2a xm2b xm1b dummy:xm1b}
     }
     sonchaos_chaos {
-        {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}
+        {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry/xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}
         {xmtzya xmzya xrzy xmzyb xmtzyb xmtzza xmzza xrzz xmzzb xmtzzb xmtg1 xmg1 xmg2 xmtg2 xmts xms1 xms2 xrg1 xrg2}
         {xrsx1 xrsx2 xrsy1 xrsy2 xrsz1 xrsz2}
     }
@@ -324,6 +350,7 @@ foreach device $devices {
 # rows: the plan first, then every other device by kind, wrapped at the row limit
 set rows {}
 set listed {}
+set nested {}
 set dummies 0
 foreach row [dict get $plans $block] {
     set names {}
@@ -333,6 +360,17 @@ foreach row [dict get $plans $block] {
             set body [lindex [dict get $device nets] 3]
             set name dummy[incr dummies]
             dict set by_name $name [dict replace $device name $name nets [list $body $body $body $body]]
+        } elseif {[regexp {^(\S+)/(\S+)$} $name -> name inner]} {
+            foreach part [list $name $inner] {
+                if {![dict exists $by_name $part] || ![dict exists $by_name $part count]} {
+                    fail "the row plan nests $part, which is no resistor of $block"
+                }
+            }
+            dict set by_name $name gap [dict get $by_name $inner count]
+            dict set by_name $name inner $inner
+            dict set by_name $inner outer $name
+            lappend listed $inner
+            lappend nested $inner
         } elseif {![dict exists $by_name $name]} {
             fail "the row plan names $name, which $block does not hold"
         }
@@ -364,7 +402,7 @@ foreach device $devices {
 load $block -force
 set geometry {}
 set staged 0
-foreach name [concat {*}$rows] {
+foreach name [concat {*}$rows $nested] {
     lassign [generator [dict get $by_name $name]] gen values
     set staging [um [expr {500 * [incr staged]}]]
     at $staging 0 $staging 0
@@ -437,11 +475,29 @@ for {set attempt 0} {$attempt < 10} {incr attempt} {
     set row_limit [expr {$row_limit * 1.03}]
 }
 
+# a nested resistor sits in the gap of its outer one, with its pieces level with the outer pieces
+proc row_items {row} {
+    global geometry by_name
+    set items {}
+    foreach item $row {
+        lassign $item name x
+        lappend items [list $name $x 0]
+        if {[dict exists $by_name $name inner]} {
+            set inner [dict get $by_name $name inner]
+            lassign [lindex [dict get $geometry $name] 2] offsets rise pitch
+            lassign [lindex [dict get $geometry $inner] 2] inner_offsets inner_rise
+            set split [expr {[dict get $by_name $name count] / 2}]
+            lappend items [list $inner [expr {$x + $split * $pitch}] [expr {$rise - $inner_rise}]]
+        }
+    }
+    return $items
+}
+
 # rows from the bottom, each with its channel above
 set spread {}
 foreach row $placed_rows {
     set nets {}
-    foreach item $row {
+    foreach item [row_items $row] {
         foreach terminal [lindex [dict get $geometry [lindex $item 0]] 1] {
             lappend nets [lindex $terminal 0]
         }
@@ -460,20 +516,20 @@ foreach row $placed_rows {
         set height [expr {max($height, $ey2 - $ey1)}]
     }
     set reached {}
-    foreach item $row {
-        lassign $item name x
-        lassign [dict get $geometry $name] extent found
+    foreach item [row_items $row] {
+        lassign $item name x lift
+        lassign [dict get $geometry $name] extent found chain
         lassign $extent ex1 ey1 ex2 ey2
         set dx [expr {$x - $ex1}]
-        set dy [expr {$y - $ey1}]
+        set dy [expr {$y + $lift - $ey1}]
         set device [dict get $by_name $name]
         if {[dict exists $device count]} {
-            set pieces [dict get $device count]
-            set piece_width [expr {($ex2 - $ex1 - 2 * $chain_margin - ($pieces - 1) * $piece_gap) / $pieces}]
-            for {set piece 1} {$piece <= $pieces} {incr piece} {
+            lassign $chain offsets rise
+            set bottom [expr {$y + $lift + $rise}]
+            for {set piece 1} {$piece <= [dict get $device count]} {incr piece} {
                 select cell ${name}_$piece
-                set left [expr {$x + $chain_margin + ($piece - 1) * ($piece_width + $piece_gap)}]
-                move to [format %.3fum [expr {$left / 200.0}]] [format %.3fum [expr {$y / 200.0}]]
+                set left [expr {$x + $chain_margin + [lindex $offsets $piece-1]}]
+                move to [format %.3fum [expr {$left / 200.0}]] [format %.3fum [expr {$bottom / 200.0}]]
             }
         } else {
             select cell $name
@@ -592,7 +648,7 @@ foreach port $ports {
 select top cell
 drc check
 drc catchup
-puts "draw: $block, [llength [concat {*}$rows]] devices, [llength $channels] rows, drc errors [drc list count total]"
+puts "draw: $block, [llength [concat {*}$rows $nested]] devices, [llength $channels] rows, drc errors [drc list count total]"
 save $block
 gds write $block.gds
 quit -noprompt
