@@ -37,7 +37,7 @@ set column_pitch [um 1.0]
 set track_clearance [um 1.2]
 set device_gap [um 1.6]
 set channel_margin [um 1.2]
-set piece_limits {0.35 55.0 0.69 27.5 1.41 27.5 2.85 27.5 5.73 27.5}
+set piece_limits {0.35 55.0 0.69 27.5 1.41 13.75 2.85 27.5 5.73 27.5}
 set finger_limit 10.0
 set piece_gap [um 0.21]
 set chain_margin [um 0.1]
@@ -320,7 +320,7 @@ set plans {
     }
     sonchaos_chaos {
         {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry/xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}
-        {xmtzya xmzya xrzy xmzyb xmtzyb xmtzza xmzza xrzz xmzzb xmtzzb xmtg1 xmg1 xmg2 xmtg2 xmts xms1 xms2 xrg1 xrg2}
+        {xmtzya xmzya xrzy xmzyb xmtzyb xmtzza xmzza xrzz xmzzb xmtzzb xmtg1 xmg1 xmg2 xmtg2 xmts xms1 xms2}
         {xrsx1 xrsx2 xrsy1 xrsy2 xrsz1 xrsz2}
     }
 }
