@@ -37,7 +37,8 @@ set column_pitch [um 1.0]
 set track_clearance [um 1.2]
 set device_gap [um 1.6]
 set channel_margin [um 1.2]
-set piece_limits {0.35 27.5 0.69 27.5 1.41 13.75 2.85 27.5 5.73 27.5}
+set piece_limit 13.75
+set long_piece_limit 55.0
 set long_resistor 1000.0
 set finger_limit 10.0
 set piece_gap [um 0.21]
@@ -336,10 +337,7 @@ set chained {}
 foreach device $devices {
     if {[dict get $device model] eq "sky130_fd_pr__res_high_po"} {
         set length [dict get $device params l]
-        set limit [dict get $piece_limits [dict get $device params w]]
-        if {$length > $long_resistor} {
-            set limit [expr {2 * $limit}]
-        }
+        set limit [expr {$length > $long_resistor ? $long_piece_limit : $piece_limit}]
         set count [expr {int(ceil($length / $limit - 1e-9))}]
         set device [dict replace $device count $count piece [format %.2f [expr {double($length) / $count}]]]
     }
