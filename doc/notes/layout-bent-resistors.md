@@ -6,4 +6,4 @@ Long resistors are drawn as straight pieces in series instead. The match merges 
 
 ## Pieces through the channel tracks
 
-The pieces were first limited to 30 um, each with its own guard ring, 1.6 um apart, and every junction was routed through the channel tracks. The chaos oscillator's six 2600 um sense resistors alone would have needed over 500 pieces, so the resistors are now drawn as chains (see the chaos oscillator layout note).
+The pieces were first limited to 30 um, each with its own guard ring, 1.6 um apart, and every junction was routed through the channel tracks. The chaos oscillator's six 2600 um sense resistors alone would have needed over 500 pieces, so the resistors are now drawn as dense chains (Chaos oscillator layout first cut, section Resistor chains).
