@@ -34,8 +34,15 @@ set via1_pad [um 0.43]
 set track_width [um 0.5]
 set track_pitch [um 1.0]
 set column_pitch [um 1.0]
+set track_clearance [um 1.2]
 set device_gap [um 1.6]
-set channel_margin [um 1.6]
+set channel_margin [um 1.2]
+set piece_limit 13.75
+set long_piece_limit 55.0
+set long_resistor 1000.0
+set finger_limit 10.0
+set piece_gap [um 0.21]
+set chain_margin [um 0.1]
 
 # schematic
 proc read_subckt {path name} {
@@ -90,7 +97,8 @@ proc generator {device} {
     set params [dict get $device params]
     switch -- $model {
         sky130_fd_pr__nfet_01v8 - sky130_fd_pr__pfet_01v8 {
-            set fingers [expr {[dict exists $params nf] ? [dict get $params nf] : 1}]
+            global finger_limit
+            set fingers [expr {[dict exists $params nf] ? [dict get $params nf] : int(ceil([dict get $params w] / $finger_limit))}]
             set width [expr {[dict get $params w] / double($fingers)}]
             set values [dict merge [sky130::${model}_defaults] [list w $width l [dict get $params l] nf $fingers \
                 topc 1 botc 0 viagl 100]]
@@ -103,7 +111,7 @@ proc generator {device} {
                 fail "[dict get $device name]: res_high_po has no generator of width $width"
             }
             set generator sky130_fd_pr__res_high_po_[dict get $names $width]
-            set values [dict merge [sky130::${generator}_defaults] [list w $width l [dict get $params l] guard 1 viagl 100]]
+            set values [dict merge [sky130::${generator}_defaults] [list w $width l [dict get $device piece] guard 0]]
             return [list $generator $values]
         }
         sky130_fd_pr__cap_mim_m3_1 {
@@ -175,7 +183,7 @@ proc shapes {rectlist} {
 
 # terminals of a generated device in its own coordinates: net, via centre, and the metal that reaches the via
 proc terminals {device def} {
-    global via1_pad via1_size
+    global via1_pad via1_size piece_gap chain_margin
     set rects [cell_rects $def]
     set all [extent [concat {*}[dict values $rects]]]
     lassign $all ex1 ey1 ex2 ey2
@@ -215,24 +223,69 @@ proc terminals {device def} {
             }
         }
         *res_high_po* {
-            set ends [shapes [dict get $rects xpolycontact]]
-            lassign [extent $ends] rx1
-            foreach shape [shapes [dict get $rects metal1]] {
-                lassign $shape x1 y1 x2 y2
-                if {$x2 < $rx1} {
-                    lappend found [list [lindex $nets 2] [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2}] {} 1]
+            set ends [lsort -integer -decreasing -index 3 [shapes [dict get $rects xpolycontact]]]
+            set heads [lsort -integer -decreasing -index 3 [shapes [dict get $rects metal1]]]
+            if {[llength $ends] != 2 || [llength $heads] != 2} {
+                fail "[dict get $device name]: unexpected ends in the generated $def"
+            }
+            lassign [lindex $heads 0] hx1 top_low hx2 top_high
+            lassign [lindex $heads 1] hx1 bottom_low hx2 bottom_high
+            lassign [lindex $ends 0] x1 y1 x2 y2
+            set centre [expr {($x1 + $x2) / 2}]
+            set top_via [expr {$y2 - $via1_pad / 2 - 5}]
+            lassign [lindex $ends 1] x1 y1 x2 y2
+            set bottom_via [expr {$y1 + $via1_pad / 2 + 5}]
+            set count [dict get $device count]
+            set pitch [expr {$ex2 - $ex1 + $piece_gap}]
+            set split [expr {[dict exists $device gap] ? $count / 2 : $count}]
+            set offsets {}
+            for {set piece 0} {$piece < $count} {incr piece} {
+                lappend offsets [expr {($piece >= $split ? $piece + [dict get $device gap] : $piece) * $pitch}]
+            }
+            set last [lindex $offsets end]
+            set ex2 [expr {$ex2 + $last}]
+            set all [list [expr {$ex1 - $chain_margin}] $ey1 [expr {$ex2 + $chain_margin}] $ey2]
+            set stub_x [expr {$ex2 + [um 0.3] + $via1_size / 2}]
+
+            # pieces joined alternately at the top and the bottom
+            # the strap across a nested resistor runs outside the heads, clear of the nested ends
+            set straps {}
+            for {set piece 0} {$piece < $count - 1} {incr piece} {
+                set left [expr {$hx1 + [lindex $offsets $piece]}]
+                set right [expr {$hx2 + [lindex $offsets $piece+1]}]
+                if {$piece + 1 != $split} {
+                    if {$piece % 2} {
+                        lappend straps [list metal1 $left $bottom_low $right $bottom_high]
+                    } else {
+                        lappend straps [list metal1 $left $top_low $right $top_high]
+                    }
+                    continue
+                }
+                set inner_left [expr {$left + $hx2 - $hx1}]
+                set inner_right [expr {$right - $hx2 + $hx1}]
+                if {$piece % 2} {
+                    set outer [expr {$bottom_low - [um 0.5]}]
+                    lappend straps [list metal1 $left $outer $inner_left $bottom_high] \
+                        [list metal1 $inner_right $outer $right $bottom_high] \
+                        [list metal1 $left $outer $right [expr {$outer + [um 0.3]}]]
+                } else {
+                    set outer [expr {$top_high + [um 0.5]}]
+                    lappend straps [list metal1 $left $top_low $inner_left $outer] \
+                        [list metal1 $inner_right $top_low $right $outer] \
+                        [list metal1 $left [expr {$outer - [um 0.3]}] $right $outer]
                 }
             }
-            if {[llength $ends] != 2 || [llength $found] != 1} {
-                fail "[dict get $device name]: unexpected ends or guard in the generated $def"
-            }
 
-            set ends [lsort -integer -decreasing -index 3 $ends]
-            lassign [lindex $ends 0] x1 y1 x2 y2
-            lappend found [list [lindex $nets 0] [expr {($x1 + $x2) / 2}] [expr {$y2 - $via1_pad / 2 - 5}] {} 1]
-            lassign [lindex $ends 1] x1 y1 x2 y2
-            lappend found [list [lindex $nets 1] $stub_x [expr {$y1 + $via1_pad / 2 + 5}] \
-                [list [list metal1 [expr {$x1 + 10}] [expr {$y1 + 5}] [expr {$stub_x + $via1_size / 2}] [expr {$y1 + 5 + $via1_pad}]]] 1]
+            # a single piece takes its bottom end out to the right, clear of the riser from its top
+            lassign [dict get $device nets] first second
+            if {$count == 1} {
+                lappend found [list $first $centre $top_via {} 1]
+                lappend found [list $second $stub_x $bottom_via \
+                    [list [list metal1 [expr {$x1 + 10}] [expr {$y1 + 5}] [expr {$stub_x + $via1_size / 2}] [expr {$y1 + 5 + $via1_pad}]]] 1]
+            } else {
+                lappend found [list $first $centre $bottom_via $straps 1]
+                lappend found [list $second [expr {$centre + $last}] [expr {$count % 2 ? $top_via : $bottom_via}] {} 1]
+            }
         }
         *cap_mim* {
             lassign [extent [dict get $rects mimcap]] cx1 cy1 cx2 cy2
@@ -255,7 +308,11 @@ proc terminals {device def} {
         }
     }
     set paints [concat {*}[lmap terminal $found {lindex $terminal 3}]]
-    return [list [extent [concat [list $all] [lmap paint $paints {lrange $paint 1 end}]]] $found]
+    set extent [extent [concat [list $all] [lmap paint $paints {lrange $paint 1 end}]]]
+    if {[string match *res_high_po* [dict get $device model]]} {
+        return [list $extent $found [list $offsets [expr {$ey1 - [lindex $extent 1]}] $pitch]]
+    }
+    return [list $extent $found {}]
 }
 
 # device order by row; a dummy copies its reference with every pin on the reference's body
@@ -263,43 +320,39 @@ set plans {
     sonchaos_mvib {
         {dummy:xm1a xm1a xm2a xm2b xm1b dummy:xm1b}
     }
-    sonchaos_chaos {}
+    sonchaos_chaos {
+        {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry/xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}
+        {xmtzya xmzya xrzy xmzyb xmtzyb xmtzza xmzza xrzz xmzzb xmtzzb xmtg1 xmg1 xmg2 xmtg2 xmts xms1 xms2}
+        {xrsx1 xrsx2 xrsy1 xrsy2 xrsz1 xrsz2}
+    }
 }
 if {![dict exists $plans $block]} {
     fail "no row plan for $block"
 }
 lassign [read_subckt $netlist $block] ports devices
 
-# a long resistor is drawn as straight pieces in series, because a bent one extracts to another length
-set pieces {}
+# a resistor is drawn as a chain of straight pieces in series, side by side with no guard ring of their own,
+# because a bent one extracts to another length; its body is the substrate
+set chained {}
 foreach device $devices {
-    set params [dict get $device params]
-    if {[dict get $device model] ne "sky130_fd_pr__res_high_po" || [dict get $params l] <= 30} {
-        lappend pieces $device
-        continue
+    if {[dict get $device model] eq "sky130_fd_pr__res_high_po"} {
+        set length [dict get $device params l]
+        set limit [expr {$length > $long_resistor ? $long_piece_limit : $piece_limit}]
+        set count [expr {int(ceil($length / $limit - 1e-9))}]
+        set device [dict replace $device count $count piece [format %.2f [expr {double($length) / $count}]]]
     }
-    set count [expr {int(ceil([dict get $params l] / 30.0))}]
-    lassign [dict get $device nets] first last body
-    set name [dict get $device name]
-    for {set piece 1} {$piece <= $count} {incr piece} {
-        set from [expr {$piece == 1 ? $first : "${name}_$piece"}]
-        set to [expr {$piece == $count ? $last : "${name}_[expr {$piece + 1}]"}]
-        lappend pieces [dict create name ${name}_$piece model [dict get $device model] nets [list $from $to $body] \
-            params [dict replace $params l [expr {double([dict get $params l]) / $count}]] piece_of $name]
-    }
+    lappend chained $device
 }
-set devices $pieces
+set devices $chained
 set by_name {}
 foreach device $devices {
     dict set by_name [dict get $device name] $device
-    if {[dict exists $device piece_of]} {
-        dict lappend pieces_of [dict get $device piece_of] [dict get $device name]
-    }
 }
 
 # rows: the plan first, then every other device by kind, wrapped at the row limit
 set rows {}
 set listed {}
+set nested {}
 set dummies 0
 foreach row [dict get $plans $block] {
     set names {}
@@ -309,10 +362,17 @@ foreach row [dict get $plans $block] {
             set body [lindex [dict get $device nets] 3]
             set name dummy[incr dummies]
             dict set by_name $name [dict replace $device name $name nets [list $body $body $body $body]]
-        } elseif {[info exists pieces_of] && [dict exists $pieces_of $name]} {
-            lappend names {*}[dict get $pieces_of $name]
-            lappend listed {*}[dict get $pieces_of $name]
-            continue
+        } elseif {[regexp {^(\S+)/(\S+)$} $name -> name inner]} {
+            foreach part [list $name $inner] {
+                if {![dict exists $by_name $part] || ![dict exists $by_name $part count]} {
+                    fail "the row plan nests $part, which is no resistor of $block"
+                }
+            }
+            dict set by_name $name gap [dict get $by_name $inner count]
+            dict set by_name $name inner $inner
+            dict set by_name $inner outer $name
+            lappend listed $inner
+            lappend nested $inner
         } elseif {![dict exists $by_name $name]} {
             fail "the row plan names $name, which $block does not hold"
         }
@@ -344,12 +404,21 @@ foreach device $devices {
 load $block -force
 set geometry {}
 set staged 0
-foreach name [concat {*}$rows] {
+foreach name [concat {*}$rows $nested] {
     lassign [generator [dict get $by_name $name]] gen values
     set staging [um [expr {500 * [incr staged]}]]
     at $staging 0 $staging 0
-    magic::gencell sky130::$gen $name {*}$values
-    set def [instance list celldef $name]
+    set device [dict get $by_name $name]
+    if {[dict exists $device count]} {
+        for {set piece 1} {$piece <= [dict get $device count]} {incr piece} {
+            at [expr {$staging + $piece * [um 5]}] 0 [expr {$staging + $piece * [um 5]}] 0
+            magic::gencell sky130::$gen ${name}_$piece {*}$values
+        }
+        set def [instance list celldef ${name}_1]
+    } else {
+        magic::gencell sky130::$gen $name {*}$values
+        set def [instance list celldef $name]
+    }
     writeall force $def
     dict set geometry $name [terminals [dict get $by_name $name] $def]
 }
@@ -372,37 +441,73 @@ foreach row [lrange $rows 0 [llength [dict get $plans $block]]-1] {
     set row_limit [expr {max($row_limit, $width)}]
 }
 
-# x along each row; the unplanned rows fill up to the limit
-set placed_rows {}
-set planned [llength [dict get $plans $block]]
-set current {}
-set x 0
-foreach row $rows {
-    if {[llength $placed_rows] < $planned} {
-        set current {}
-        set x 0
-    }
-    foreach name $row {
-        lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
-        if {$x > 0 && $x + $ex2 - $ex1 > $row_limit} {
+# x along each row; the unplanned rows fill up to the limit, widened a little while the last row is nearly empty
+for {set attempt 0} {$attempt < 10} {incr attempt} {
+    set placed_rows {}
+    set planned [llength [dict get $plans $block]]
+    set current {}
+    set x 0
+    foreach row $rows {
+        if {[llength $placed_rows] < $planned} {
+            set current {}
+            set x 0
+        }
+        foreach name $row {
+            lassign [lindex [dict get $geometry $name] 0] ex1 ey1 ex2 ey2
+            if {$x > 0 && $x + $ex2 - $ex1 > $row_limit} {
+                lappend placed_rows $current
+                set current {}
+                set x 0
+            }
+            lappend current [list $name $x]
+            set x [expr {$x + $ex2 - $ex1 + $device_gap}]
+        }
+        if {[llength $placed_rows] < $planned} {
             lappend placed_rows $current
             set current {}
             set x 0
         }
-        lappend current [list $name $x]
-        set x [expr {$x + $ex2 - $ex1 + $device_gap}]
     }
-    if {[llength $placed_rows] < $planned} {
+    if {[llength $current]} {
         lappend placed_rows $current
-        set current {}
-        set x 0
     }
+    if {$x > $row_limit / 4 || [llength $placed_rows] <= $planned + 1} {
+        break
+    }
+    set row_limit [expr {$row_limit * 1.03}]
 }
-if {[llength $current]} {
-    lappend placed_rows $current
+
+# a nested resistor sits in the gap of its outer one, with its pieces level with the outer pieces
+proc row_items {row} {
+    global geometry by_name
+    set items {}
+    foreach item $row {
+        lassign $item name x
+        lappend items [list $name $x 0]
+        if {[dict exists $by_name $name inner]} {
+            set inner [dict get $by_name $name inner]
+            lassign [lindex [dict get $geometry $name] 2] offsets rise pitch
+            lassign [lindex [dict get $geometry $inner] 2] inner_offsets inner_rise
+            set split [expr {[dict get $by_name $name count] / 2}]
+            lappend items [list $inner [expr {$x + $split * $pitch}] [expr {$rise - $inner_rise}]]
+        }
+    }
+    return $items
 }
 
 # rows from the bottom, each with its channel above
+set spread {}
+foreach row $placed_rows {
+    set nets {}
+    foreach item [row_items $row] {
+        foreach terminal [lindex [dict get $geometry [lindex $item 0]] 1] {
+            lappend nets [lindex $terminal 0]
+        }
+    }
+    foreach net [lsort -unique $nets] {
+        dict incr spread $net
+    }
+}
 set y 0
 set channels {}
 set right 0
@@ -413,14 +518,25 @@ foreach row $placed_rows {
         set height [expr {max($height, $ey2 - $ey1)}]
     }
     set reached {}
-    foreach item $row {
-        lassign $item name x
-        lassign [dict get $geometry $name] extent found
+    foreach item [row_items $row] {
+        lassign $item name x lift
+        lassign [dict get $geometry $name] extent found chain
         lassign $extent ex1 ey1 ex2 ey2
         set dx [expr {$x - $ex1}]
-        set dy [expr {$y - $ey1}]
-        select cell $name
-        move to [format %.3fum [expr {$x / 200.0}]] [format %.3fum [expr {$y / 200.0}]]
+        set dy [expr {$y + $lift - $ey1}]
+        set device [dict get $by_name $name]
+        if {[dict exists $device count]} {
+            lassign $chain offsets rise
+            set bottom [expr {$y + $lift + $rise}]
+            for {set piece 1} {$piece <= [dict get $device count]} {incr piece} {
+                select cell ${name}_$piece
+                set left [expr {$x + $chain_margin + [lindex $offsets $piece-1]}]
+                move to [format %.3fum [expr {$left / 200.0}]] [format %.3fum [expr {$bottom / 200.0}]]
+            }
+        } else {
+            select cell $name
+            move to [format %.3fum [expr {$x / 200.0}]] [format %.3fum [expr {$y / 200.0}]]
+        }
         set right [expr {max($right, $x + $ex2 - $ex1 + [um 1.0])}]
         foreach terminal $found {
             lassign $terminal net tx ty paints via
@@ -437,12 +553,27 @@ foreach row $placed_rows {
     set order [lsort -integer -index 1 [lmap net $nets {
         list $net [tcl::mathfunc::min {*}[lmap terminal $reached {expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}}]]
     }]]
+
+    # left-edge packing; a net that leaves the row runs on to its column at the right
     set tracks {}
-    set index 0
+    set ends {}
     foreach entry $order {
-        dict set tracks [lindex $entry 0] [expr {$bottom + $index * $track_pitch + $track_pitch / 2}]
-        incr index
+        lassign $entry net low
+        set high [expr {[dict get $spread $net] > 1 ? 1e12 : [tcl::mathfunc::max {*}[lmap terminal $reached {
+            expr {[lindex $terminal 0] eq $net ? [lindex $terminal 1] : [continue]}
+        }]]}]
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] + $track_clearance > $low} {
+            incr index
+        }
+        if {$index == [llength $ends]} {
+            lappend ends $high
+        } else {
+            lset ends $index $high
+        }
+        dict set tracks $net [expr {$bottom + $index * $track_pitch + $track_pitch / 2}]
     }
+    set index [llength $ends]
     lappend channels [list $reached $tracks]
     set y [expr {$bottom + $index * $track_pitch + $channel_margin}]
 }
@@ -519,7 +650,7 @@ foreach port $ports {
 select top cell
 drc check
 drc catchup
-puts "draw: $block, [llength [concat {*}$rows]] devices, [llength $channels] rows, drc errors [drc list count total]"
+puts "draw: $block, [llength [concat {*}$rows $nested]] devices, [llength $channels] rows, drc errors [drc list count total]"
 save $block
 gds write $block.gds
 quit -noprompt
