@@ -63,7 +63,9 @@ foreach factor $factors {
     set netlist [file join $work chaos_$tag.spice]
     spill $netlist [scaled_copy $schematic $factor]
     set part [file join $work benches_$tag.toml]
-    spill $part [string map [list {"spice/sonchaos_chaos.spice"} "\"$netlist\""] $parts]
+    # the band is a schematic sweep, so the drawn chaos block is left out
+    spill $part [string map [list {"spice/sonchaos_chaos.spice"} "\"$netlist\"" \
+        "\nlayout = \"build/layout/sonchaos_chaos/sonchaos_chaos.gds\"" ""] $parts]
     set text [string map [list \
         {"signoff/sonchaos.limits.toml"} "\"[file join $work sonchaos.limits.toml]\"" \
         {"signoff/parts/benches.toml"} "\"$part\""] $config]

@@ -143,5 +143,4 @@ xmtfz zg vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 xma1 ia x ima VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steered fully within 0.15 v of x
 xma2 ib xb ima VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ steered fully within 0.15 v of x
 
-.include wires/sonchaos_chaos.spice
 .ends
