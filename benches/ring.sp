@@ -21,7 +21,7 @@ xsampler clk fast 0 0 VDD VDD raw sky130_fd_sc_hd__dfxtp_1
 
 .control
 save v(fast)
-tran 1p 830n 0 20p
+tran 1p 1610n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata ring.dat v(fast)

@@ -1,6 +1,6 @@
 source [file join [file dirname [info script]] .. tcl measure.tcl]
 
-# the duty loop settles in the first 520 ns, then forty periods are measured at VDD/2 on the sampler's D pin
+# the duty loop settles in the first 1.3 us, then forty periods are measured at VDD/2 on the sampler's D pin
 proc ring_figures {path vdd} {
     set table [measure::read_table $path]
     set t [measure::column $table time]
@@ -8,7 +8,7 @@ proc ring_figures {path vdd} {
     set level [expr {$vdd / 2.0}]
     set skip 0
     foreach rise [measure::crossings $t $fast $level rise] {
-        if {$rise >= 520e-9} {
+        if {$rise >= 1300e-9} {
             break
         }
         incr skip
