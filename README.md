@@ -73,7 +73,7 @@ The macro transient above (`make sim`) shows the double-scroll attractor of the 
 
 | bench | kind | content | CPU time at tt |
 |---|---|---|---|
-| ring | deck | bias, ring and buffer loaded by the sampler flip-flop, 40 periods after 10 | 26 s a run (20 mismatch seeds are run too) |
+| ring | deck | bias, ring, output stage and duty loop loaded by the sampler flip-flop, 40 periods after 1.3 us of settling | 100 s a run (20 mismatch seeds are run too) |
 | startup | deck | bias, chaos and multivibrator from a 1 us supply ramp through 1 ohm, 5 us | 6 s |
 | stability | deck | replica loop opened at the amplifier output by a large inductor, ac | 2 s |
 | jitter | command | a ring run, then 4 + 64 slow periods at the corner's code | 53 s |

@@ -17,4 +17,4 @@ The plant gain falls from about 0.7 V/V at the working point to below 0.05 V/V n
 
 A 5 uA rise current for r raises the flat part to 62% (tt) and 57.5% (ss_cold), so the error near VDD is large and the amplifier slews at its full rate. It also doubles the plant gain at the working point. A 0.5/4 um trim device brings the gain back to 1.0 V/V at tt, but puts the working vctl at 1.35 V at ss, 1.62 V, 85 C, too close to the amplifier's reach with mismatch. Either way the capacitor has to grow for the same crossing, and the slew from VDD then takes about 0.5 us. Neither was kept.
 
-The bench now measures its forty periods after 1.3 us, which the slowest seed found needs, and runs 1.61 us.
+The bench now measures its forty periods after 1.3 us, which the slowest seed found needs, and runs 1.61 us. The 20 seeds at ss_cold then read 49.81 to 50.41% with a sigma of 0.15%, against 49.81 to 51.10% and 0.33% with the earlier window, so most of that spread was settling and not offset. Seeds 7 and 12, the two extremes, hold their vctl within 3 mV from 0.7 us to 2.5 us.
