@@ -64,6 +64,37 @@ proc run_deck {name body {header {}}} {
     }
 }
 
+# a plain bench deck as the body of a run, its includes taken from benches/
+proc bench_deck {name} {
+    global root
+    set handle [open [file join $root benches $name]]
+    set lines {}
+    foreach line [lrange [split [read $handle] \n] 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root benches $path]"
+        }
+        if {![regexp {^\.end\s*$} $line]} {
+            lappend lines $line
+        }
+    }
+    close $handle
+    return [join $lines \n]
+}
+
+# figures that a run printed as name = number
+proc printed {name} {
+    global dir
+    set handle [open [file join $dir $name.log]]
+    set figures {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^\s*([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> figure value]} {
+            dict set figures $figure $value
+        }
+    }
+    close $handle
+    return $figures
+}
+
 # the core deck of the plain benches, from a supply ramp, at a trim code
 proc core_body {name code stop {extra {}} {vectors {v(slow)}}} {
     global root

@@ -10,20 +10,8 @@ set search_count 32
 # i0 in units of the trim step, as the bias block scales it
 set offset_units 18
 
-# ring run at this corner, the ring bench as it is, its includes taken from benches/
-set handle [open [file join $root benches ring.sp]]
-set lines {}
-foreach line [lrange [split [read $handle] \n] 1 end] {
-    if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
-        set line ".include [file join $root benches $path]"
-    }
-    if {![regexp {^\.end\s*$} $line]} {
-        lappend lines $line
-    }
-}
-close $handle
-set ring [join $lines \n]
-run_deck ring $ring
+# ring run at this corner, the ring bench as it is
+run_deck ring [bench_deck ring.sp]
 set ring_period [dict get [ring_figures [file join $dir ring.dat] $vdd] period_ns]
 
 # trim search on transistors at 1.8 V and 27 C with this corner's models

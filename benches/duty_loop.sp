@@ -1,23 +1,22 @@
-stability of the multivibrator replica loop and the ring duty loop
-.include core.cir
+duty loop stability of the ring
 
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-rref vdd iref 10meg
+vdd VDD 0 {vdd}
+iref VDD iref 10u
+rref VDD iref 10meg
 
 * trim code 7
-rtrim0 vdd trim0 1k
-rtrim1 vdd trim1 1k
-rtrim2 vdd trim2 1k
-rtrim3 0 trim3 1k
+vtrimhi trimhi 0 {vdd}
+rtrim0 trim0 trimhi 1k
+rtrim1 trim1 trimhi 1k
+rtrim2 trim2 trimhi 1k
+rtrim3 trim3 0 1k
 
-xcore vdd iref trim0 trim1 trim2 trim3 vamp vg slow iring sonchaos_core
+* the multivibrator and chaos outputs are parked on the rails
+xbias VDD 0 iref trim0 trim1 trim2 trim3 VDD VDD VDD VDD VDD 0 0 iring sonchaos_bias
 
-* loop break
-* the choke keeps the loop closed for the operating point and is far above the amplifier's output resistance down to 1 Hz
-lbreak vamp vg 1e9
-cinject vg inject 1
-vinject inject 0 dc 0 ac 1
+* sampler with its clock held low
+rclk clk 0 1k
+xsampler clk fast 0 0 VDD VDD raw sky130_fd_sc_hd__dfxtp_1
 
 * duty loop, opened at its amplifier output
 * A transient finds the settled vctl and the gain from vctl to the mean of fast
@@ -67,23 +66,8 @@ alter vmid dc = $vref
 alter rhold = 1e12
 alter rdrive = 1m
 
-save v(vamp) v(vg) v(xring.vctl) v(dutyg)
-ac dec 40 1 1g
-let loop = -v(vamp) / v(vg)
-let gain = abs(loop)
-let phase = 180 / pi * cph(loop)
-meas ac ugf when gain=1 fall=1
-meas ac phase_ugf find phase at=ugf
-meas ac gain_1hz find gain at=1
-let phase_margin_deg = 180 + phase_ugf
-let unity_gain_mhz = ugf / 1e6
-let dc_loop_gain_db = 20 * log10(gain_1hz)
-let replica_phase_margin_deg = phase_margin_deg
-print replica_phase_margin_deg unity_gain_mhz dc_loop_gain_db
-set replica = $&phase_margin_deg
-
-alter vinject acmag = 0
 alter vduty acmag = 1
+save v(xring.vctl) v(dutyg)
 ac dec 40 1k 1g
 let dutyloop = -v(xring.vctl) / v(dutyg)
 let dutygain = abs(dutyloop)
@@ -98,10 +82,5 @@ let duty_dc_loop_gain_db = 20 * log10(duty_gain_1k)
 print duty_phase_margin_deg duty_unity_gain_mhz duty_dc_loop_gain_db
 echo "duty_plant_gain = $duty_plant_gain"
 
-let phase_margin_deg = $replica
-if duty_phase_margin_deg < phase_margin_deg
-  let phase_margin_deg = duty_phase_margin_deg
-end
-print phase_margin_deg
 .endc
 .end
