@@ -96,7 +96,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - The jerk form's chaotic band needs a sign transition within 10% of its step. A bare pair's transition is about 150 mV at 27 C, which asks x for about 2.5 V differential, while 1.62 V leaves about 1 V.
      - medium
      - A gain stage of at least 4 ahead of the sign pair, or form (b) is dropped unless its measured band holds 15% either way.
-     - sign bench (dc sweep of x with y and z held, extracted chaos block), run by `signoff sim signoff/sonchaos.toml sign --corner CORNER`: the 10 to 90% transition is 25.7 mV at tt, 30.4 mV at ff_hot and 22.6 mV at ss_cold, 13.8%, 13.0% and 15.1% of the sign step in units of x (2 x 93, 117 and 75 mV), above the 10% of the plan. The gain stage's loads give a gain near 8. The start-up bench's x swing at ss_cold (295 mV peak to peak, about 2 units either side) stays inside the x pair's linear range (about 0.3 V). Form (b) is kept on its measured band (`make chaos-band`, doc/chaos-band.md)
+     - sign bench (dc sweep of x with y and z held, chaos block from its schematic), run by `signoff sim signoff/sonchaos.toml sign --corner CORNER`: the 10 to 90% transition is 25.7 mV at tt, 30.4 mV at ff_hot and 22.6 mV at ss_cold, 13.8%, 13.0% and 15.1% of the sign step in units of x (2 x 93, 117 and 75 mV), above the 10% of the plan. The gain stage's loads give a gain near 8. The start-up bench's x swing at ss_cold on the schematic (295 mV peak to peak, about 2 units either side) stays inside the x pair's linear range (about 0.3 V). Form (b) is kept on its measured band (`make chaos-band`, doc/chaos-band.md)
    * - R14
      - At 20% period sigma a 12-period mean scatters by 5.8%, so a 10% window on the code step ratios cannot tell a pulled multivibrator from scatter.
      - medium
