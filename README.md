@@ -25,6 +25,8 @@ Every figure below is from the whole `signoff run signoff/sonchaos.toml` at the 
 | slow mean frequency at code 7 (MHz) | 1.926 | 1.393 | 2.549 | printed |
 | drift with the code held (%) | -2.36 | 0.70 | -2.63 | within 9 (plan) |
 | slow period sigma (% of the period) | 17.8 | 16.7 | 21.0 | 12 to 20 at tt (plan) |
+| code 7 over code 0, 64 periods each (own row) | 1.207 | 1.258 | 1.468 | 1.24 to 1.50 |
+| code 15 over code 7, 64 periods each (own row) | 1.426 | 1.341 | 1.313 | 1.20 to 1.45 |
 | slow period sigma (fast periods) | 17.13 | 13.80 | 19.14 | at least 6 |
 | fast to slow ratio | 96.5 | 82.8 | 91.4 | at least 50 (stretch 75 at tt) |
 | ring frequency (MHz, own row) | 190.0 | 159.4 | 195.1 | 150 to 300 |
@@ -37,7 +39,8 @@ Every figure below is from the whole `signoff run signoff/sonchaos.toml` at the 
 | x divergence over 20 seeds (mV, own row) | | 121.6 to 318.3 | | at least 100 |
 | replica loop phase margin (deg) | 52.3 | 48.1 | 60.9 | at least 60 |
 | duty loop phase margin (deg) | 64.3 | 66.3 | 65.4 | at least 60 |
-RESULTS_MACRO
+
+The macro runs of this whole run (whole macro with the logic netlist, 15 us, rows function_tt, function and supply_current) had not finished when this page was written: each had run more than 26 CPU minutes at every corner, against under 25 in an earlier whole run of this revision that held the chaos oscillator's schematic too but the multivibrator's first drawing and 2 x 0.44 pF less timing capacitance. That earlier run gave 7, 7 and 8 minority bits of 20 at tt, ss_cold and ff_hot and 278.7 uA at tt. Their `minutes` is 90 for that reason.
 
 The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. There the start-up, divergence, ring duty and ring frequency rows hold at every crossing, and the replica loop's margin (44.8 to 57.7 deg) and three of the low trim steps miss.
 
