@@ -91,7 +91,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - A toggle needs the ring at 300 MHz or more for 150 MHz sampled, about 28 CPU minutes for the macro at tt and 31 at ss_cold.
      - high
      - The duty loop keeps the ring at the sampled frequency, 150 to 300 MHz.
-     - macro bench CPU time at tt and ss_cold, in the README: under 25 minutes at each corner in one whole run of the revised circuit with the chaos oscillator's schematic, more than 26 in the last one, and not finished in 45 at tt with the chaos oscillator drawn and extracted (doc/notes/macro-extracted-chaos-time.md)
+     - macro bench CPU time at tt and ss_cold, in the README: about 30 minutes at tt and at ss_cold in the last whole run, with the chaos oscillator's schematic and the multivibrator extracted, and not finished in 45 at tt with the chaos oscillator drawn and extracted (doc/notes/macro-extracted-chaos-time.md)
    * - R13
      - The jerk form's chaotic band needs a sign transition within 10% of its step. A bare pair's transition is about 150 mV at 27 C, which asks x for about 2.5 V differential, while 1.62 V leaves about 1 V.
      - medium

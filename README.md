@@ -39,8 +39,10 @@ Every figure below is from the whole `signoff run signoff/sonchaos.toml` at the 
 | x divergence over 20 seeds (mV, own row) | | 121.6 to 318.3 | | at least 100 |
 | replica loop phase margin (deg) | 52.3 | 48.1 | 60.9 | at least 60 |
 | duty loop phase margin (deg) | 64.3 | 66.3 | 65.4 | at least 60 |
+| minority bits, whole macro (bits sampled) | 8 (18) | 7 (15) | 9 (27) | at least 3 |
+| macro supply current (uA) | 278.1 | 241.6 | 350.1 | at most 500 at tt |
 
-The macro runs of this whole run (whole macro with the logic netlist, 15 us, rows function_tt, function and supply_current) had not finished when this page was written: each had run more than 26 CPU minutes at every corner, against under 25 in an earlier whole run of this revision that also held the chaos oscillator's schematic but the first drawing of the multivibrator, with timing capacitor units of 14.6 um. That earlier run gave 7, 7 and 8 minority bits of 20 at tt, ss_cold and ff_hot and 278.7 uA at tt. Their `minutes` is 90 for that reason.
+Each macro run (15 us) took about 30 CPU minutes in this run, one core a corner, so its `minutes` is 90.
 
 The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. There the start-up, divergence, ring duty and ring frequency rows hold at every crossing, and the replica loop's margin (44.8 to 57.7 deg) and three of the low trim steps miss.
 
