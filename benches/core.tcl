@@ -85,12 +85,7 @@ proc bench_deck {name} {
 proc printed {name} {
     global dir
     set handle [open [file join $dir $name.log]]
-    set figures {}
-    foreach line [split [read $handle] \n] {
-        if {[regexp {^\s*([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> figure value]} {
-            dict set figures $figure $value
-        }
-    }
+    set figures [measure::printed [read $handle]]
     close $handle
     return $figures
 }

@@ -1,5 +1,7 @@
 # every figure of a signoff run of the crossings, as markdown tables, one per bench
 
+source [file join [file dirname [info script]] .. tcl measure.tcl]
+
 proc fail {message} {
     puts stderr "crossings_table: $message"
     exit 1
@@ -49,11 +51,9 @@ foreach folder [lsort [glob -nocomplain -type d [file join $run spec * *]]] {
             continue
         }
         set handle [open $path]
-        foreach line [split [read $handle] \n] {
-            if {[regexp {^\s*([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
-                dict set benches $bench $name $corner $value
-                set found 1
-            }
+        dict for {name value} [measure::printed [read $handle]] {
+            dict set benches $bench $name $corner $value
+            set found 1
         }
         close $handle
     }

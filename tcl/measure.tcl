@@ -258,3 +258,14 @@ proc measure::minority {bits} {
     }
     return [expr {min($ones, [llength $bits] - $ones)}]
 }
+
+# figures that a run printed as name = number, the last one of a name kept
+proc measure::printed {text} {
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([a-z]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}

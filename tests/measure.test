@@ -172,4 +172,15 @@ test column-missing {asking for a vector that is not there fails} -body {
     measure::column [measure::read_table [file join $cases table_ok.dat]] v(ring)
 } -returnCodes error -match glob -result {*no vector*}
 
+test printed-figures {name = number lines are figures and the last of a name is kept} -body {
+    set handle [open [file join $cases figures.log]]
+    set figures [measure::printed [read $handle]]
+    close $handle
+    set figures
+} -result {slow_freq_mhz 1.9700 sigma_pct 17.8 trim_step_low 1.2e+00 drift_pct 0.25}
+
+test printed-none {a log without figures gives none} -body {
+    measure::printed "ngspice done\nno figures here\n"
+} -result {}
+
 cleanupTests
