@@ -40,6 +40,20 @@ set channel_margin [um 1.2]
 set piece_limit 13.75
 set long_piece_limit 55.0
 set long_resistor 1000.0
+
+# the chaos oscillator's resistors go in long pieces and its rows in a narrow block,
+# because every joint between pieces adds nodes and coupling that slow the whole-macro run
+set block_settings {
+    sonchaos_chaos {
+        piece_limit 27.5
+        pieces {xrsx1 88 xrsx2 88 xrsy1 88 xrsy2 88 xrsz1 88 xrsz2 88 xrg1 88 xrg2 88}
+        row_limit 130
+    }
+}
+set settings [expr {[dict exists $block_settings $block] ? [dict get $block_settings $block] : {}}]
+if {[dict exists $settings piece_limit]} {
+    set piece_limit [dict get $settings piece_limit]
+}
 set finger_limit 10.0
 set piece_gap [um 0.21]
 set chain_margin [um 0.1]
@@ -323,7 +337,7 @@ set plans {
     sonchaos_chaos {
         {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry/xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}
         {xmtzya xmzya xrzy xmzyb xmtzyb xmtzza xmzza xrzz xmzzb xmtzzb xmtg1 xmg1 xmg2 xmtg2 xmts xms1 xms2}
-        {xrsx1 xrsx2 xrsy1 xrsy2 xrsz1 xrsz2}
+        {xrsx1 xrsx2 xrsy1 xrsy2 xrsz1 xrsz2 xrg1 xrg2}
     }
 }
 if {![dict exists $plans $block]} {
@@ -338,6 +352,9 @@ foreach device $devices {
     if {[dict get $device model] eq "sky130_fd_pr__res_high_po"} {
         set length [dict get $device params l]
         set limit [expr {$length > $long_resistor ? $long_piece_limit : $piece_limit}]
+        if {[dict exists $settings pieces [dict get $device name]]} {
+            set limit [dict get $settings pieces [dict get $device name]]
+        }
         set count [expr {int(ceil($length / $limit - 1e-9))}]
         set device [dict replace $device count $count piece [format %.2f [expr {double($length) / $count}]]]
     }
@@ -432,6 +449,9 @@ foreach name [concat {*}$rows] {
     set widest [expr {max($widest, $ex2 - $ex1)}]
 }
 set row_limit [expr {max($widest, sqrt($area))}]
+if {[dict exists $settings row_limit]} {
+    set row_limit [expr {max($widest, [um [dict get $settings row_limit]])}]
+}
 foreach row [lrange $rows 0 [llength [dict get $plans $block]]-1] {
     set width 0
     foreach name $row {
