@@ -46,8 +46,8 @@ set long_resistor 1000.0
 set block_settings {
     sonchaos_chaos {
         piece_limit 27.5
-        pieces {xrsx1 88 xrsx2 88 xrsy1 88 xrsy2 88 xrsz1 88 xrsz2 88 xrg1 88 xrg2 88}
-        row_limit 130
+        pieces {xrsx1 90.0 xrsx2 90.0 xrsy1 90.0 xrsy2 90.0 xrsz1 90.0 xrsz2 90.0 xrg1 90.0 xrg2 90.0}
+        row_limit 130.0
     }
 }
 set settings [expr {[dict exists $block_settings $block] ? [dict get $block_settings $block] : {}}]
