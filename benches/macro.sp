@@ -32,6 +32,9 @@ crnd rnd 0 5f
 cvalid rnd_valid 0 5f
 cdone count_done 0 5f
 
+* KLU factors the extracted blocks' matrix about three times faster than Sparse 1.3
+.option klu
+
 .control
 save v(clk) v(rnd) v(rnd_valid) v(xdut.slow) v(xdut.fast) v(xdut.xchaos.x) v(xdut.xchaos.xb)
 + v(xdut.xchaos.y) v(xdut.xchaos.yb) v(xdut.xchaos.z) v(xdut.xchaos.zb) i(vramp)
