@@ -44,6 +44,10 @@ The chaos oscillator is now drawn with its six sense resistors in 29 pieces of 8
 | schematic, without wire loads (earlier whole run) | Sparse 1.3 | about 30 |
 | first drawing | Sparse 1.3 | 59.8 |
 | first drawing | KLU | 39.4 |
-| long resistor pieces | KLU | FINAL |
+| long resistor pieces | KLU | 25.4 |
 
-Every run was on one thread, on a machine shared with four to six other simulations.
+Every run was on one thread, on a machine shared with four to six other simulations. The last run gave 18 bits with 6 in the minority, 18 slow rising edges and 276.3 uA.
+
+## Other benches on the drawn block
+
+With the long pieces, the divergence bench took 2.5 CPU minutes for its three corners, the start-up bench 4.3 minutes for ss_cold and its 20 mismatch seeds, and the jitter bench 20.4 minutes for its three corners. These benches have no ring and a 2 ns step, or a short ring run, so they keep Sparse 1.3.
