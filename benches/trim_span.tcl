@@ -6,7 +6,11 @@ set skip 4
 set count 64
 set figures {}
 foreach code {0 7 15} {
-    set periods [lrange [slow_periods code$code $code [expr {$settle + ($skip + $count + 7) / 1.2e6}] [expr {$skip + $count}]] $skip end]
+    # the run is sized for 0.8 MHz at code 0 and follows the trim law above it,
+    # because code 0 at a slow hot corner runs near 1 MHz
+    set floor [expr {0.8e6 * (18 + $code) / 18.0}]
+    set stop [expr {$settle + ($skip + $count + 7) / $floor}]
+    set periods [lrange [slow_periods code$code $code $stop [expr {$skip + $count}]] $skip end]
     dict set figures $code [expr {1e-6 / [measure::mean $periods]}]
 }
 foreach code {0 7 15} {
