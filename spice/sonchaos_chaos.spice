@@ -140,7 +140,7 @@ xmfz VDD zc zg VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.
 xmtfz zg vt VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half tail unit
 
 * output pair
-xma1 ia x ima VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 2, the x swing steers it only in part
-xma2 ib xb ima VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 2, the x swing steers it only in part
+xma1 ia x ima VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ w/l 2 so the x swing steers it only in part, small gate to load x least
+xma2 ib xb ima VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xma1
 
 .ends

@@ -34,15 +34,42 @@ The first fix lowers the modulation depth. The output pair was made longer and n
 | w=2 l=1 | 1.466 MHz | 1.957 MHz | 2.655 MHz | 1.335 | 1.357 | 15.0% |
 | w=1 l=1 | 1.528 MHz | 2.068 MHz | | 1.353 | | 11.4% |
 
-The pair at w=1 l=1 leaves the period sigma below the 12% that tt needs, so w=2 l=1 was kept. Its sigma is 12.7% at codes 0 and 15.
+The pair at w=1 l=1 leaves the period sigma below the 12% that tt needs, so W/L 2 was kept. At w=2 l=1 its sigma is 12.7% at codes 0 and 15.
 
-The trim_span bench with w=2 l=1:
+The trim_span bench with the pair at w=2 l=1:
 
-| corner | code 0 | code 7 | code 15 | trim_step_low | trim_step_high |
+| point | code 0 | code 7 | code 15 | trim_step_low | trim_step_high |
 |---|---|---|---|---|---|
 | tt | 1.487 MHz | 1.981 MHz | 2.624 MHz | 1.332 | 1.324 |
 | ss_cold | 1.182 MHz | 1.514 MHz | 2.093 MHz | 1.281 | 1.382 |
 | ff_hot | 1.859 MHz | 2.807 MHz | 3.592 MHz | 1.510 | 1.279 |
+| ss_hot | 1.179 MHz | 1.686 MHz | 2.221 MHz | 1.430 | 1.317 |
+| ff_hot_low | 2.080 MHz | 2.823 MHz | 3.777 MHz | 1.357 | 1.338 |
 | ff_cold | 2.019 MHz | 2.428 MHz | 3.379 MHz | 1.203 | 1.392 |
+| sf | 1.514 MHz | 1.972 MHz | 2.714 MHz | 1.302 | 1.376 |
+| fs | 1.370 MHz | 1.861 MHz | 2.596 MHz | 1.358 | 1.395 |
+| ff_trim | 1.954 MHz | 2.601 MHz | 3.569 MHz | 1.331 | 1.372 |
+| ss_cold_passives_low | 2.015 MHz | 2.583 MHz | 3.473 MHz | 1.282 | 1.345 |
+| ff_hot_passives_high | 1.055 MHz | 1.579 MHz | 2.052 MHz | 1.496 | 1.300 |
 
-A smaller depth shrinks the pull but does not remove it, and the depth that the period sigma needs at tt leaves ff_cold and ff_hot outside the row. The remedy is to take the scroll cycle out of the trim range at every corner, with a chaos time unit several times shorter than now, so that a half period spans several scroll changes at the highest code and corner. That asks for more transconductance in the chaos block rather than smaller state capacitors, because the wiring already makes up much of the 0.3 pF on each state, and the chaos band and the divergence figure must then be measured again.
+ss_trim was not run with this pair. The chaos figures held at the nominal points (divergence 391.3 mV at tt and 219.4 mV at ss_cold, chaos_alone 370.3, 319.7 and 418.6 mV at tt, ss_cold and ff_hot on the schematic), but mismatch seed 7 at ss_cold gave a divergence of only 58.7 mV. The same seed gives 318.3 mV with the pair at w=4 l=0.5 and 224.4 mV with it at w=1 l=0.5, which has the same W/L and a quarter of the gate area. The pair was moved to w=1 l=0.5.
+
+With the pair at w=1 l=0.5:
+
+| point | code 0 | code 7 | code 15 | trim_step_low | trim_step_high |
+|---|---|---|---|---|---|
+| tt | 1.518 MHz | 1.973 MHz | 2.705 MHz | 1.300 | 1.371 |
+| ss_cold | 1.182 MHz | 1.592 MHz | 2.194 MHz | 1.347 | 1.378 |
+| ff_hot | 1.966 MHz | 2.815 MHz | 3.343 MHz | 1.432 | 1.188 |
+CROSSINGS_SMALL
+The divergence figure is 243.9, 228.0 and 403.4 mV at tt, ss_cold and ff_hot, and 101.6 to 299.3 mV over the 20 mismatch seeds at ss_cold. chaos_alone gives 367.4, 302.7 and 402.4 mV on the schematic. The jitter bench at tt chose code 7 and gave 1.973 MHz, a period sigma of 14.95% and 14.40 fast periods.
+
+The step at ff_hot moved from code 0 to code 15 with a change of the pair that keeps its W/L, so the pull is as sensitive to small changes as it is to the corner.
+
+## Faster chaos
+
+A third attempt, made as a study and not adopted, doubled the transconductance of the chaos block at the same currents (every unit nfet at four times the W/L with the same gate area, every resistor halved), so that its time unit halves. At ff_cold, code 0, the x zero crossings rose from 5.88 to 12.4 per us, and code 0 ran at 1.878 MHz against 1.881 MHz on the steady pair, so the pull had gone. The period sigma fell to 6.9%, far below what tt needs, because a half period now averages more than one scroll change. The chaos band, the divergence figure and the other codes and corners were not measured on it.
+
+## Status
+
+A smaller depth shrinks the pull but does not remove it, and the depth that the period sigma needs at tt leaves ff_cold (and ff_hot near the upper limit) outside the row. The remedy is to take the scroll cycle out of the trim range at every corner, with a chaos time unit several times shorter than now, so that a half period spans several scroll changes at the highest code and corner, and to restore the period sigma by a full-depth output pair. That asks for more transconductance in the chaos block, because the wiring already makes up much of the 0.3 pF on each state, and the chaos band and the divergence figures must then be measured again.
