@@ -61,10 +61,15 @@ With the pair at w=1 l=0.5:
 | tt | 1.518 MHz | 1.973 MHz | 2.705 MHz | 1.300 | 1.371 |
 | ss_cold | 1.182 MHz | 1.592 MHz | 2.194 MHz | 1.347 | 1.378 |
 | ff_hot | 1.966 MHz | 2.815 MHz | 3.343 MHz | 1.432 | 1.188 |
-CROSSINGS_SMALL
+| ff_cold | 2.055 MHz | 2.462 MHz | 3.431 MHz | 1.198 | 1.393 |
+| sf | 1.550 MHz | 2.017 MHz | 2.784 MHz | 1.301 | 1.381 |
+| ss_trim | 1.151 MHz | 1.535 MHz | 2.070 MHz | 1.333 | 1.349 |
+
+The other crossings were not run again with this pair.
+
 The divergence figure is 243.9, 228.0 and 403.4 mV at tt, ss_cold and ff_hot, and 101.6 to 299.3 mV over the 20 mismatch seeds at ss_cold. chaos_alone gives 367.4, 302.7 and 402.4 mV on the schematic. The jitter bench at tt chose code 7 and gave 1.973 MHz, a period sigma of 14.95% and 14.40 fast periods.
 
-The step at ff_hot moved from code 0 to code 15 with a change of the pair that keeps its W/L, so the pull is as sensitive to small changes as it is to the corner.
+At ff_hot the pulled code moved from code 0 to code 15 when the pair kept its W/L and lost three quarters of its gate area, so the pull is as sensitive to small changes of the circuit as it is to the corner.
 
 ## Faster chaos
 
@@ -72,4 +77,4 @@ A third attempt, made as a study and not adopted, doubled the transconductance o
 
 ## Status
 
-A smaller depth shrinks the pull but does not remove it, and the depth that the period sigma needs at tt leaves ff_cold (and ff_hot near the upper limit) outside the row. The remedy is to take the scroll cycle out of the trim range at every corner, with a chaos time unit several times shorter than now, so that a half period spans several scroll changes at the highest code and corner, and to restore the period sigma by a full-depth output pair. That asks for more transconductance in the chaos block, because the wiring already makes up much of the 0.3 pF on each state, and the chaos band and the divergence figures must then be measured again.
+A smaller depth shrinks the pull but does not remove it, and the depth that the period sigma needs at tt leaves ff_cold outside the low step with either pair, and ff_hot near a limit of one step or the other. The remedy is to take the scroll cycle out of the trim range at every corner, with a chaos time unit several times shorter than now, so that a half period spans several scroll changes at the highest code and corner, with a deeper output pair to hold the period sigma, which has not been tried. That asks for more transconductance in the chaos block, because the wiring already makes up much of the 0.3 pF on each state, and the chaos band and the divergence figures must then be measured again.
