@@ -25,7 +25,7 @@ At ff_cold the scroll cycle (2.9 MHz) sits near code 7, which runs 11% below its
 
 ## Output pair steered in part
 
-The first fix lowers the modulation depth. The output pair was made longer and narrower, so that the swing of x (0.38 to 0.46 V peak to peak over the corners) steers it only in part and the current follows x rather than its sign. The gate area stays at 2 um2, so the load on x does not change. Long runs at tt (100 us, 120 us for the first pair):
+The first fix lowers the modulation depth. The output pair was made longer and narrower, so that the swing of x (0.38 to 0.46 V peak to peak over the corners) steers it only in part and the current follows x rather than its sign. At w=2 l=1 the gate area stays at 2 um2, so the load on x does not change. Long runs at tt (100 us, and 120 to 200 us for the first pair):
 
 | output pair | code 0 | code 7 | code 15 | low step | high step | sigma at code 7 |
 |---|---|---|---|---|---|---|
