@@ -319,6 +319,7 @@ proc terminals {device def} {
 set plans {
     sonchaos_mvib {
         {dummy:xm1a xm1a xm2a xm2b xm1b dummy:xm1b}
+        {xma1 xma3 xma4 xma7 xma8 xrz xma6 xma5 xma2 xmrep xrr1 xrr2 xrr3 xrr4 xrs2 xmat xrs1}
     }
     sonchaos_chaos {
         {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry/xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}

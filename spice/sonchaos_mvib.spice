@@ -27,8 +27,17 @@ xmlb2 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1
 xmlb3 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 xmlb4 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
 
+* load resistors
+* at ss_cold the pfet units run saturated at 4 i0, so a resistor beside each load keeps current in reserve and the on drain cannot collapse onto its source
+xrla da VDD VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ 120 kohm, a quarter of 4 i0 at the drop
+xrlb db VDD VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ as xrla
+
 * replica and reference
 xmrep irep vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one load unit at i0
+xrr1 irep rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ four load resistors in series scale with the unit
+xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ replica resistor
+xrr3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ replica resistor
+xrr4 rr3 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ replica resistor
 xrref1 VDD rmid VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ half of 70 kohm, 0.35 v at 5 ua
 xrref2 rmid ivref VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ half of rref
 
@@ -44,7 +53,7 @@ xmat atail imv VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xma1 pref ivref sref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one eighth of xma2
 xma2 prep irep srep VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8x xma1 adds a ptat offset, short to keep the replica pole high
 xrs1 sref atail VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ 200 kohm cuts the loop gain 4x without costing slew
-xrs2 srep atail VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ matches xrs1
+xrs2 atail srep VSS sky130_fd_pr__res_high_po w=0.35 l=220 $ matches xrs1
 xma3 pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short for headroom
 xma4 nmir pref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1
 xma5 prep prep VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short for headroom
@@ -52,9 +61,11 @@ xma6 vamp prep VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xma7 nmir nmir VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small gates keep the mirror pole high
 xma8 vamp nmir VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1:1
 * the compensation is split one third to VDD, so the supply ramp leaves vg near its working point
-xcc1 vamp VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 3 pf dominant pole, 0.33 v/us slew
-xcc2 vamp VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ third of cc
-xcc3 vamp VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ third of cc
+* the replica drain is a slow second pole (the replica runs near saturation), so a series resistor puts a zero on it
+xrz vamp vcc VSS sky130_fd_pr__res_high_po w=0.69 l=31 $ 15 kohm, zero near 3.5 mhz with cc
+xcc1 vcc VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 3 pf dominant pole, 0.33 v/us slew
+xcc2 vcc VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ third of cc
+xcc3 vcc VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ third of cc
 
 * comparator
 xmct ctail imv VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail unit
