@@ -8,14 +8,14 @@ xm2b db da b VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40
 xm1b da db a VSS sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ half of m1
 
 * timing capacitor, plates alternated
-xc1 a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 8 x 0.5 pf sets 2 mhz at code 7 with the chaos running
-xc2 b a sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ eighth of c
-xc3 a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ eighth of c
-xc4 b a sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ eighth of c
-xc5 a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ eighth of c
-xc6 b a sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ eighth of c
-xc7 a b sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ eighth of c
-xc8 b a sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ eighth of c
+xc1 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ 8 x 0.44 pf sets 2 mhz at code 7 with the chaos running
+xc2 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
+xc3 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
+xc4 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
+xc5 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
+xc6 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
+xc7 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
+xc8 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
 
 * triode loads
 xmla1 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit, four per load
