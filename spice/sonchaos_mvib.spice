@@ -8,36 +8,36 @@ xm2b db da b VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40
 xm1b da db a VSS sky130_fd_pr__nfet_01v8 w=21 l=0.5 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ half of m1
 
 * timing capacitor, plates alternated
-xc1 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ 8 x 0.44 pf sets 2 mhz at code 7 with the chaos running
-xc2 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
-xc3 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
-xc4 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
-xc5 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
-xc6 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
-xc7 a b sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
-xc8 b a sky130_fd_pr__cap_mim_m3_1 w=14.8 l=14.8 $ eighth of c
+xc1 a b sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ 8 x 0.43 pf sets 2 mhz at code 7 with the chaos running
+xc2 b a sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ eighth of c
+xc3 a b sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ eighth of c
+xc4 b a sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ eighth of c
+xc5 a b sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ eighth of c
+xc6 b a sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ eighth of c
+xc7 a b sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ eighth of c
+xc8 b a sky130_fd_pr__cap_mim_m3_1 w=14.65 l=14.65 $ eighth of c
 
 * triode loads
-xmla1 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit, four per load
-xmla2 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xmla3 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xmla4 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xmlb1 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xmlb2 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xmlb3 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
-xmlb4 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ unit
+xmla1 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit, four per load, large enough to match the replica in saturation
+xmla2 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
+xmla3 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
+xmla4 da vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
+xmlb1 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
+xmlb2 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
+xmlb3 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
+xmlb4 db vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ unit
 
 * load resistors
 * at ss_cold the pfet units run saturated at 4 i0, so a resistor beside each load keeps current in reserve and the on drain cannot collapse onto its source
-xrla da VDD VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ 120 kohm, a quarter of 4 i0 at the drop
-xrlb db VDD VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ as xrla
+xrla da VDD VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ 80 kohm, a third of 4 i0 at the drop
+xrlb db VDD VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ as xrla
 
 * replica and reference
-xmrep irep vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ one load unit at i0
-xrr1 irep rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ four load resistors in series scale with the unit
-xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ replica resistor
-xrr3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ replica resistor
-xrr4 rr3 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=132 $ replica resistor
+xmrep irep vg VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.7 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ one load unit at i0
+xrr1 irep rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ four load resistors in series scale with the unit
+xrr2 rr1 rr2 VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ replica resistor
+xrr3 rr2 rr3 VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ replica resistor
+xrr4 rr3 VDD VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ replica resistor
 xrref1 VDD rmid VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ half of 70 kohm, 0.35 v at 5 ua
 xrref2 rmid ivref VSS sky130_fd_pr__res_high_po w=0.69 l=73.5 $ half of rref
 

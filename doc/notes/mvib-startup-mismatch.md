@@ -1,7 +1,25 @@
 # Multivibrator stopped after start-up in mismatch seeds
 
-The start-up bench over 20 mismatch seeds at ss_cold (startup_slow_mismatch) gave no full slow edge from 3 to 5 us in 9 of the 20 seeds, with the chaos and the multivibrator drawn and extracted. A run of the same seeds with the multivibrator's inner nodes saved gave 6 of 20. The nominal ss_cold run gives 6 edges. The first circuit already showed the fault at tt (6 of 20 seeds), so it predates the revision.
+The start-up bench over 20 mismatch seeds at ss_cold (startup_slow_mismatch) gave no full slow edge from 3 to 5 us in 7 of the 20 seeds (4, 6, 10, 12, 14, 15 and 16), with the multivibrator extracted. The nominal ss_cold run gave 5 edges.
 
-The saved nodes show two things. First, the replica loop settles late: vg starts near a third of the supply and slews down at about 0.2 V/us, so until about 2.4 us the loads are too weak for the sinks, and a, b and the replica drain rest near 0 V. Second, in a failing seed the core then latches. One side (b) rests at about 0.3 V, where its cascode sink has left saturation, while the drain of the on device (da) has collapsed to its source (a, about 0.53 V). The off device's gate-source voltage (da - b, about 0.23 V) stays below threshold, so the capacitor never swaps. The replica drain sits about 0.55 V below VDD at ss_cold, against a drop of about 0.45 V planned, so a load that carries the fully steered chaos current on top of I0 runs out of headroom.
+## Cause
 
-This is not mended. The fix under consideration is a replica loop that starts near its working point (a start-up clamp on vg), with more compliance for the sinks or a smaller load drop at ss_cold, so the off device can always reach threshold. The row is on the pending list with its figure.
+In a failing seed the core stops in a state with M1 on and M2 off that is stable in DC. Node b falls until the chaos output pair's b-side device conducts backwards from the pair's tail, so b rests at about 0.3 V and its sink is fed from node a through the chaos pair instead of through the capacitor. The on load then carries i0a + i0b + ima, which is 4 I0, exactly the current the replica sets it to carry. At ss_cold the load units and the replica run saturated (a drop of 0.55 to 0.64 V against a gate overdrive near 0.3 V), so a load that falls a few percent short of 4 I0 cannot make up the difference with more drop. Its drain (da) collapses onto its source (a, 0.5 to 0.7 V), and the off device's gate-source voltage (da - b, 0.2 to 0.4 V) stays below threshold. The latch is reached both from the late replica loop after the ramp and from an ordinary first cycle, which is why a faster start alone did not cure it.
+
+## Attempts
+
+The first four rows are edits of the extracted netlist, run on the seven failing seeds at ss_cold.
+
+| change | seeds that ran (of 7) |
+|---|---|
+| whole compensation capacitor to VSS, so vg starts at 0 V | 1 (seed 4, 4 edges) |
+| load units and replica at 0.84/0.7 um, four times the area | 1 (seed 16, 1 edge) |
+| i0a and i0b sinks without their cascodes, for more compliance | 0, b still rests near 0.3 V |
+| 120 kohm res_high_po beside each load, four in series beside the replica | 7 (4 to 12 edges) |
+| the same with 240 kohm | 6 (seed 10 stopped) |
+
+## Fix
+
+Each load has a 120 kohm res_high_po from VDD to its drain, and the replica has four of the same resistor in series from VDD to irep, so the replica is still a quarter of one load and the drop at 4 I0 is still the replica's drop. The resistor carries about a quarter of 4 I0 at the drop and more as the drop grows, so a saturated load has current in reserve and da can no longer collapse. The bias block is unchanged.
+
+The resistors slowed the multivibrator alone by 8% extracted (3.7% of it on the schematic, the rest from about 25 fF more on da and db), so the timing capacitor units were cut from 15.5 to 14.8 um. The multivibrator alone now runs at 2.356, 1.783 and 3.244 MHz at tt, ss_cold and ff_hot, against 2.359, 1.772 and 3.244 MHz before.
