@@ -18,10 +18,10 @@ The first five rows are edits of the extracted netlist, run on the seven failing
 | 120 kohm res_high_po beside each load, four in series beside the replica | 7 (4 to 12 edges) |
 | the same with 240 kohm | 6 (seed 10 stopped) |
 
-The 120 kohm resistors were then drawn. All 20 seeds ran at ss_cold (4 to 12 edges), at tt and at ff_hot. The resistors had slowed the multivibrator alone by 8% (2.160 against 2.359 MHz at tt, 3.7% of it on the schematic and the rest from about 25 fF more on da and db), so the timing capacitor units were cut from 15.5 to 14.8 um. Drawn again, the same bench stopped in seeds 1, 16 and 19 at ss_cold and 16 and 19 at tt, each with the other drain collapsed onto its source while vg was still settling, so the reserve was not enough. On those five runs, 80 kohm resistors alone left three stopped and 0.84/0.7 um units alone left one, while both together ran all five.
+The 120 kohm resistors were then drawn. All 20 seeds ran at ss_cold (4 to 12 edges), at tt and at ff_hot. The resistors had slowed the multivibrator alone by 8% (2.160 against 2.359 MHz at tt, 3.7% of it on the schematic and the rest from about 25 fF more on da and db), so the timing capacitor units were cut from 15.5 to 14.8 um. Drawn again, the same bench stopped in seeds 1, 16 and 19 at ss_cold and 16 and 19 at tt, so the reserve was not enough. In seed 16 at ss_cold the other drain (db) collapsed onto b while vg was still settling and stayed there. On those five runs, 80 kohm resistors alone left three stopped and 0.84/0.7 um units alone left one, while both together ran all five.
 
 ## Fix
 
 Each load has an 80 kohm res_high_po from VDD to its drain, and the replica has four of the same resistor in series from VDD to irep, so the replica is still a quarter of one load and the drop at 4 I0 is still the replica's drop. The resistor carries about a third of 4 I0 at the drop and more as the drop grows, so a saturated load has current in reserve and da can no longer collapse. The load and replica units are 0.84/0.7 um (same ratio as before, four times the area), which halves their current mismatch in saturation. The timing capacitor units are 14.65 um, and the multivibrator alone runs at 2.370, 1.798 and 3.252 MHz at tt, ss_cold and ff_hot, against 2.359, 1.772 and 3.244 MHz before the change. The bias block is unchanged.
 
-Drawn and extracted, every one of the 20 seeds gives 5 to 12 full slow edges from 3 to 5 us at ss_cold and 6 to 14 at tt, and the nominal runs give 5 and 7.
+Drawn and extracted, every one of the 20 seeds gives 5 to 12 full slow edges from 3 to 5 us at ss_cold, 6 to 14 at tt and 8 to 18 at ff_hot, and the nominal runs give 5, 7 and 11.
