@@ -25,3 +25,7 @@ The 120 kohm resistors were then drawn. All 20 seeds ran at ss_cold (4 to 12 edg
 Each load has an 80 kohm res_high_po from VDD to its drain, and the replica has four of the same resistor in series from VDD to irep, so the replica is still a quarter of one load and the drop at 4 I0 is still the replica's drop. The resistor carries about a third of 4 I0 at the drop and more as the drop grows, so a saturated load has current in reserve and da can no longer collapse. The load and replica units are 0.84/0.7 um (same ratio as before, four times the area), which halves their current mismatch in saturation. The timing capacitor units are 14.65 um, and the multivibrator alone runs at 2.370, 1.798 and 3.252 MHz at tt, ss_cold and ff_hot, against 2.359, 1.772 and 3.244 MHz before the change. The bias block is unchanged.
 
 Drawn and extracted, every one of the 20 seeds gives 5 to 12 full slow edges from 3 to 5 us at ss_cold, 6 to 14 at tt and 8 to 18 at ff_hot, and the nominal runs give 5, 7 and 11.
+
+## Effect on the chaos
+
+With the final loads, the divergence bench over 20 seeds at ss_cold gives 18.7 mV in seed 10 (115.4 to 324.3 mV in the other 19), against at least 100 mV. The same seed gave 241.1 mV with the earlier loads, 249.9 mV with the 120 kohm resistors and 15.5 um capacitor units, and 178.5 mV with 120 kohm and 14.8 um, all extracted. The seed sits near the edge of the chaotic band, and small changes in the multivibrator's waveform at a and b move it across. This is not mended, and chaos_divergence_mismatch is on the pending list with its figure.
