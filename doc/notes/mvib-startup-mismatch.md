@@ -28,4 +28,4 @@ Drawn and extracted, every one of the 20 seeds gives 5 to 12 full slow edges fro
 
 ## Effect on the chaos
 
-With the final loads, the divergence bench over 20 seeds at ss_cold gives 18.7 mV in seed 10 (115.4 to 324.3 mV in the other 19), against at least 100 mV. The same seed gave 241.1 mV with the earlier loads, 249.9 mV with the 120 kohm resistors and 15.5 um capacitor units, and 178.5 mV with 120 kohm and 14.8 um, all extracted. The seed sits near the edge of the chaotic band, and small changes in the multivibrator's waveform at a and b move it across. This is not mended, and chaos_divergence_mismatch is on the pending list with its figure.
+With the final loads, the divergence bench over 20 seeds at ss_cold gives 18.7 mV in seed 10 (115.4 to 324.3 mV in the other 19), against at least 100 mV. The same seed gave 241.1 mV with the earlier loads, 249.9 mV with the 120 kohm resistors and 15.5 um capacitor units, and 178.5 mV with 120 kohm and 14.8 um, all extracted. At tt, where the row does not apply, seed 11 gives 7.5 mV against 236.6 mV with the earlier loads. Both seeds still swing x by about 300 mV, so the chaos has fallen into a cycle rather than stopped. The cause is not known yet. The seeds sit near the edge of the chaotic band, and the new loads change the multivibrator's waveform at a and b, on which the chaos output pair's drains sit. This is not mended, and chaos_divergence_mismatch is on the pending list with its figure.
