@@ -24,3 +24,24 @@ The figures are from the stability bench's duty deck at the named corner.
 | 50 kohm zero resistor (0.35/54 um), kept | 84.5 | 88.3 | 93.8 | 95.4 | 91.9 |
 
 With 25 kohm the zero lies near 9 MHz and gives too little phase at the crossing. With 100 kohm the flat loop gain above the zero is about 2.3 at ff_cold, so the crossing moves up to 14.7 MHz, where the filter and mirror poles take the phase back.
+
+## Result
+
+With the 50 kohm resistor the stability bench gives the duty loop these margins.
+
+| corner | margin (deg) | crossing (MHz) | plant gain (V/V) |
+|---|---|---|---|
+| tt | 93.8 | 2.68 | 0.62 |
+| ss_cold | 95.4 | 2.02 | 0.52 |
+| ff_hot | 91.9 | 2.71 | 0.61 |
+| ss_hot | 93.9 | 0.70 | 0.23 |
+| ff_hot_low | 92.0 | 1.47 | 0.36 |
+| ff_cold | 84.5 | 7.24 | 1.15 |
+| sf | 88.3 | 5.49 | 1.17 |
+| fs | 93.2 | 0.59 | 0.14 |
+| ss_trim | 95.6 | 1.80 | 0.49 |
+| ff_trim | 91.1 | 3.55 | 0.71 |
+| ss_cold_passives_low | 91.2 | 2.12 | 0.45 |
+| ff_hot_passives_high | 96.4 | 2.60 | 0.67 |
+
+The ring bench at ss_cold reads 50.08% and 159.4 MHz, and its 20 mismatch seeds read 49.81 to 50.40% with a sigma of 0.15%. The shorter reference resistor of the divider fault still holds the duty near 47.9% at tt.
