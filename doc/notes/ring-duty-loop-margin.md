@@ -44,4 +44,4 @@ With the 50 kohm resistor the stability bench gives the duty loop these margins.
 | ss_cold_passives_low | 91.2 | 2.12 | 0.45 |
 | ff_hot_passives_high | 96.4 | 2.60 | 0.67 |
 
-The ring bench at ss_cold reads 50.08% and 159.4 MHz, and its 20 mismatch seeds read 49.81 to 50.40% with a sigma of 0.15%. The shorter reference resistor of the divider fault still holds the duty near 47.9% at tt.
+The ring bench reads 50.08% and 159.4 MHz at ss_cold, 50.14% and 193.0 MHz at ff_cold and 50.16% and 188.4 MHz at sf, and its 20 mismatch seeds read 49.81 to 50.40% with a sigma of 0.15%. The shorter reference resistor of the divider fault still holds the duty near 47.9% at tt.
