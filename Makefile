@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
-.PHONY: all logic layout test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
+.PHONY: all logic layout layout-png test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
 
 all: logic layout
 
@@ -44,6 +44,12 @@ build/layout/%.gds: layout/draw.tcl spice/$$(notdir $$*).spice | tools
 		$(MAGIC) layout/draw.tcl > $(dir $@)draw.log 2>&1 || { tail -20 $(dir $@)draw.log; exit 1; }
 	grep "^draw: " $(dir $@)draw.log
 	test -f $@
+
+# doc/layout_chaos.png and doc/layout_mvib.png
+layout-png: layout
+	for block in $(DRAWN); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$block/$$block.gds -rd png=doc/layout_$${block#sonchaos_}.png || exit 1; \
+	done
 
 test-tcl: tools
 	tclsh tests/all.tcl

@@ -65,7 +65,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
    * - C1
      - No figure tells chaos from a periodic state. The nonlinear slope is a transistor gm, which moves with temperature far more than the resistors, so a corner can settle on a period-two cycle whose alternating periods still pass the sigma, start-up and poker rows.
      - high
-     - A row of the project's own, chaos_divergence, runs the core twice and moves x by about 1 mV in one run. A chaotic state grows the difference to the attractor's size within 2 us, a periodic one keeps it near 1 mV. The model must fit every coefficient of its equation, the nonlinearity included, from the block runs at each corner. The whole signoff run on the schematic gives 775, 507 and 1.8 mV at tt, ss_cold and ff_hot, so the ff_hot state is periodic and the row is on the pending list.
+     - A row of the project's own, chaos_divergence, runs the core twice and moves x by about 1 mV in one run. A chaotic state grows the difference to the attractor's size within 2 us, a periodic one keeps it near 1 mV. The model must fit every coefficient of its equation, the nonlinearity included, from the block runs at each corner. The first circuit's schematic gave 775, 507 and 1.8 mV at tt, ss_cold and ff_hot, so its ff_hot state was periodic. The last whole run, with the chaos oscillator and the multivibrator extracted, gives 19.6, 48.6 and 427.4 mV, and 8 of 20 ss_cold seeds under 100 mV, so the drawn core is near-periodic at tt and ss_cold and both divergence rows are on the pending list (doc/notes/chaos-divergence-extracted.md).
      - divergence bench at every corner (chaos_divergence); the model fit (not built yet)
    * - C2
      - Fully steered chaos switches the capacitor current between I0 and 3 I0 with opposite signs in the two half periods, so the multivibrator might lock to a chaos tone, and the untrimmed chaos frequency would then set the slow frequency at every code.
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - A toggle needs the ring at 300 MHz or more for 150 MHz sampled, about 28 CPU minutes for the macro at tt and 31 at ss_cold.
      - high
      - The duty loop keeps the ring at the sampled frequency, 150 to 300 MHz.
-     - macro bench CPU time at tt and ss_cold, in the README: about 30 minutes at tt and at ss_cold in the last whole run, with the chaos oscillator's schematic and the multivibrator extracted, and not finished in 45 at tt with the chaos oscillator drawn and extracted (doc/notes/macro-extracted-chaos-time.md)
+     - macro bench time at tt and ss_cold, in the README: 41 and 38 minutes of wall time in the last whole run, three corners at once beside the crossings run, with both drawn blocks extracted and the KLU solver; 25.4 CPU minutes at tt in a run of its own (doc/notes/macro-extracted-chaos-time.md)
    * - R13
      - The jerk form's chaotic band needs a sign transition within 10% of its step. A bare pair's transition is about 150 mV at 27 C, which asks x for about 2.5 V differential, while 1.62 V leaves about 1 V.
      - medium

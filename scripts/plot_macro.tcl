@@ -36,7 +36,7 @@ set title [join $pairs ", "]
 set script [string map [list @DATA@ $data @OUT@ $out.tmp @TITLE@ $title] {
 set terminal pngcairo size 800,800 font ",9" noenhanced
 set output "@OUT@"
-set multiplot layout 3,1 title "sonchaos macro, schematic, tt 1.8 V 27 C: @TITLE@"
+set multiplot layout 3,1 title "sonchaos macro, chaos and multivibrator extracted, tt 1.8 V 27 C: @TITLE@"
 set key off
 set title "chaotic attractor after start-up (x against y)"
 set xlabel "x (V)"

@@ -16,48 +16,51 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/sonchaos.toml` at the three corners, with the multivibrator from its extracted layout and the bias, chaos oscillator and ring from their schematics (the chaos oscillator without wire loads, see doc/notes/macro-extracted-chaos-time.md). The jitter bench's trim code comes from its search at the corner's trim point. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from one whole `signoff run signoff/sonchaos.toml` in a clean clone, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The ring and duty loop figures come from `signoff sim` runs of the ring and stability benches after the duty loop gained its zero resistor (doc/notes/ring-duty-loop-margin.md). The jitter bench's trim code comes from its search at the corner's trim point. Limits are the specification's, except the rows marked as the project's own.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| trim code chosen at 1.8 V, 27 C | 9 | 15 | 3 | |
-| slow mean frequency, trimmed (MHz) | 1.970 | 1.925 | 2.136 | 1.7 to 2.3 |
-| slow mean frequency at code 7 (MHz) | 1.926 | 1.393 | 2.549 | printed |
-| drift with the code held (%) | -2.36 | 0.70 | -2.63 | within 9 (plan) |
-| slow period sigma (% of the period) | 17.8 | 16.7 | 21.0 | 12 to 20 at tt (plan) |
-| code 7 over code 0, 64 periods each (own row) | 1.207 | 1.258 | 1.468 | 1.24 to 1.50 |
-| code 15 over code 7, 64 periods each (own row) | 1.426 | 1.341 | 1.313 | 1.20 to 1.45 |
-| slow period sigma (fast periods) | 17.13 | 13.80 | 19.14 | at least 6 |
-| fast to slow ratio | 96.5 | 82.8 | 91.4 | at least 50 (stretch 75 at tt) |
+| trim code chosen at 1.8 V, 27 C | 6 | 11 | 0 | |
+| slow mean frequency, trimmed (MHz) | 2.052 | 1.996 | 2.065 | 1.7 to 2.3 |
+| slow mean frequency at code 7 (MHz) | 2.198 | 1.681 | 2.905 | printed |
+| drift with the code held (%) | -0.11 | -0.41 | 0.10 | within 9 (plan) |
+| slow period sigma (% of the period) | 12.3 | 10.7 | 16.4 | 12 to 20 at tt (plan) |
+| code 7 over code 0, 64 periods each (own row) | 1.420 | 1.446 | 1.443 | 1.24 to 1.50 |
+| code 15 over code 7, 64 periods each (own row) | 1.347 | 1.359 | 1.313 | 1.20 to 1.45 |
+| slow period sigma (fast periods) | 11.35 | 8.53 | 15.47 | at least 6 |
+| fast to slow ratio | 92.6 | 79.9 | 94.5 | at least 50 (stretch 75 at tt) |
 | ring frequency (MHz, own row) | 190.0 | 159.4 | 195.1 | 150 to 300 |
-| ring duty at the sampler D pin (%) | 50.105 | 50.087 | 50.123 | 49 to 51 |
-| ring duty over 20 seeds (%) | | 49.812 to 50.408 | | 49 to 51 |
-| chaos x peak to peak, 4 to 5 us (mV) | 384.7 | 291.4 | 415.4 | at least 100 |
-| rail-to-rail slow edges, 3 to 5 us | 7 | 5 | 10 | at least 2 |
-| rail-to-rail slow edges over 20 seeds (own row) | | 0 in 7 seeds | | at least 2 |
-| x divergence after a 1 mV kick (mV, own row) | 325.3 | 281.1 | 369.9 | at least 100 |
-| x divergence over 20 seeds (mV, own row) | | 121.6 to 318.3 | | at least 100 |
-| replica loop phase margin (deg) | 52.3 | 48.1 | 60.9 | at least 60 |
-| duty loop phase margin (deg) | 64.3 | 66.3 | 65.4 | at least 60 |
-| minority bits, whole macro (bits sampled) | 8 (18) | 7 (15) | 9 (27) | at least 3 |
-| macro supply current (uA) | 278.1 | 241.6 | 350.1 | at most 500 at tt |
+| ring duty at the sampler D pin (%) | 50.102 | 50.08 | 50.119 | 49 to 51 |
+| ring duty over 20 seeds (%) | | 49.81 to 50.40 | | 49 to 51 |
+| chaos x peak to peak, 4 to 5 us (mV) | 335.8 | 269.9 | 428.4 | at least 100 |
+| chaos x peak to peak over 20 seeds (mV, own row) | | 122.5 to 329.3 | | at least 100 |
+| rail-to-rail slow edges, 3 to 5 us | 9 | 7 | 12 | at least 2 |
+| rail-to-rail slow edges over 20 seeds (own row) | | 5 to 9 | | at least 2 |
+| x divergence after a 1 mV kick (mV, own row) | 19.6 | 48.6 | 427.4 | at least 100 |
+| x divergence over 20 seeds (mV, own row) | | 4.1 to 298.5, 8 seeds below 100 | | at least 100 |
+| replica loop phase margin (deg) | 103.7 | 106.5 | 100.5 | at least 60 |
+| duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
+| minority bits, whole macro (bits sampled) | 11 (22) | 8 (16) | 10 (29) | at least 3 |
+| macro supply current (uA) | 276.2 | 239.8 | 347.3 | at most 500 at tt |
 
-Each macro run (15 us) took about 30 CPU minutes in this run, one core a corner, so its `minutes` is 90.
+The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep, and both divergence rows stand in signoff/pending.
 
-The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. There the start-up, divergence, ring duty and ring frequency rows hold at every crossing, and the replica loop's margin (44.8 to 57.7 deg) and three of the low trim steps miss.
+In that run the three macro runs (15 us each, KLU solver) took 38 to 41 minutes of wall time, started together beside the crossings run on the eight cores, so the macro's `minutes` is 90.
+
+The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. In that run every row held except the duty loop's margin at ff_cold (44.8 deg) and sf (50.7 deg), which the zero resistor raised to 84.5 and 88.3 deg in stability runs at those crossings. The divergence held at all nine (248.7 to 402.2 mV), and the trim steps lay from 1.386 to 1.457 and from 1.305 to 1.391.
 
 The two drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, whose benches simulate the extracted netlists:
 
 | block | area | block bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sonchaos_chaos | 46,897 um2 | x peak to peak, bench currents (mV) | 390.3 | 150.2 | 413.6 |
-| sonchaos_mvib | 19,075 um2 | frequency, bench currents of code 7 (MHz) | 2.359 | 1.772 | 3.244 |
+| sonchaos_chaos | 46,356 um2 | x peak to peak, bench currents (mV) | 339.7 | 276.4 | 434.8 |
+| sonchaos_mvib | 19,921 um2 | frequency, bench currents of code 7 (MHz) | 2.370 | 1.798 | 3.252 |
 
-The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15.1% and 13.0% of its step at tt, ss_cold and ff_hot, above the 10% of the plan; the chaos band sweep (doc/chaos-band.md) holds 20 of its 21 points.
+The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15.1% and 13.0% of its step at tt, ss_cold and ff_hot, above the 10% of the plan. The chaos band sweep (doc/chaos-band.md) was made on the schematic with the earlier output pair and multivibrator, and held 20 of its 21 points.
 
 ![macro run at tt](doc/macro_tt.png)
 
-The macro transient above (`make sim`) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses. It was made with the first circuit and has not been remade for this one.
+The macro transient above (`make sim` in a clean clone) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses.
 ## Ports
 
 | port | direction | function |
@@ -91,7 +94,7 @@ The jitter bench's search is provisional: it stands in for the search on the mod
 
 ## Layout
 
-layout/draw.tcl draws a block from its schematic with Magic's device generators. Devices stand in rows, each mosfet in its own guard ring, and every terminal rises on metal2 to a metal3 track of its net in a channel above its row; nets that leave a row join through metal2 columns on the right. The multivibrator's cross-coupled pair is drawn ABBA with a dummy at each end, and each of the chaos oscillator's transconductors is one group (tail, device, degeneration, device, tail) with the reference resistor's pieces inside one degeneration resistor. Resistors are chains of straight pieces joined by metal1 straps, because the generator's serpentine extracts to another length. `make layout` writes build/layout/BLOCK/BLOCK.gds.
+layout/draw.tcl draws a block from its schematic with Magic's device generators. Devices stand in rows, each mosfet in its own guard ring, and every terminal rises on metal2 to a metal3 track of its net in a channel above its row; nets that leave a row join through metal2 columns on the right. The multivibrator's cross-coupled pair is drawn ABBA with a dummy at each end, and its replica amplifier stands in a row of its own with short tracks, away from the switching nodes. Each of the chaos oscillator's transconductors is one group (tail, device, degeneration, device, tail) with the reference resistor's pieces inside one degeneration resistor. Resistors are chains of straight pieces joined by metal1 straps, because the generator's serpentine extracts to another length. `make layout` writes build/layout/BLOCK/BLOCK.gds, and `make layout-png` draws the two pictures below from them with KLayout.
 
 ![chaos oscillator](doc/layout_chaos.png) ![multivibrator](doc/layout_mvib.png)
 

@@ -45,3 +45,7 @@ With the 50 kohm resistor the stability bench gives the duty loop these margins.
 | ff_hot_passives_high | 96.4 | 2.60 | 0.67 |
 
 The ring bench reads 50.08% and 159.4 MHz at ss_cold, 50.14% and 193.0 MHz at ff_cold and 50.16% and 188.4 MHz at sf, and its 20 mismatch seeds read 49.81 to 50.40% with a sigma of 0.15%. The shorter reference resistor of the divider fault still holds the duty near 47.9% at tt.
+
+## Gain margin
+
+Above the zero the loop gain falls again with the filter pole. A run of the stability bench's duty deck with the loop gain written out gives 19.5 dB of gain margin at ff_cold (phase -180 degrees near 56 MHz) and 20.0 dB at sf (near 47 MHz).

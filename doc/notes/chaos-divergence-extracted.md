@@ -1,0 +1,21 @@
+# Chaos lost at tt and ss_cold in the extracted core
+
+Three changes were joined in one core: the chaos oscillator drawn with long resistor pieces and simulated extracted in every bench, its output pair at w=1 l=0.5 (steered in part, for the trim steps), and the multivibrator with 80 kohm resistors beside its loads (for the replica margin and the start-up seeds). Each had held the divergence row on its own. Joined, the whole `signoff run signoff/sonchaos.toml` gave 19.6 mV at tt and 48.6 mV at ss_cold against at least 100 mV, and 427.4 mV at ff_hot. Eight of the 20 ss_cold seeds gave 4.1 to 58.2 mV. The nine crossings of the same design gave 248.7 to 402.2 mV, and the start-up bench still swings x by 269.9 to 428.4 mV at the three corners, so x oscillates but follows a near-periodic orbit at tt and ss_cold.
+
+## Output pair sweep
+
+Divergence bench at the three corners, nominal devices, multivibrator and chaos oscillator extracted except where noted:
+
+| output pair | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| w=4 l=0.5 (fully steered) | 319.8 | 13.8 | 410.6 |
+| w=2 l=0.5 | 83.9 | 196.4 | 224.6 |
+| w=2 l=1 | 205.0 | 43.4 | 334.9 |
+| w=1 l=0.5, kept | 19.6 | 48.6 | 427.4 |
+| w=1 l=0.5, chaos from its schematic | 294.1 | 206.8 | 376.0 |
+
+No pair size holds all three corners with the chaos extracted, and the schematic holds them with the kept pair. The outcome moves by an order of magnitude between neighbouring sizes, so the extracted chaos sits near the edge of its band at these points.
+
+## Cause and fix
+
+The cause is not established. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The fix under consideration is a cascode on the output pair, so that a and b no longer reach x, followed by a band sweep (`make chaos-band`) of the extracted block. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
