@@ -16,6 +16,10 @@ Divergence bench at the three corners, nominal devices, multivibrator and chaos 
 
 No pair size holds all three corners with the chaos extracted, and the schematic holds them with the kept pair. The outcome moves by an order of magnitude between neighbouring sizes, so the extracted chaos sits near the edge of its band at these points.
 
+## Output pair headroom
+
+A start-up run at tt of the same core with its inner nodes saved gives, from 4 to 5 us, x at 1.414 V on average (1.508 V at most), the output pair's tail (ima) at 0.532 to 0.541 V, and a and b swinging from 0.71 to 1.26 V. The kept pair's gate-source voltage is about 0.88 V, near 0.35 V above threshold by estimate, while at each low of a and b its drain sits only about 0.17 V above its source, so the pair leaves saturation there. There the multivibrator's swing modulates the steered current and the tail, and the tail reaches x through the pair's gate. A cascode on the pair has no room between the tail and the lows of a and b.
+
 ## Cause and fix
 
-The cause is not established. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The fix under consideration is a cascode on the output pair, so that a and b no longer reach x, followed by a band sweep (`make chaos-band`) of the extracted block. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
+The cause is not established. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The fix under consideration keeps the pair's drains away from a and b: its currents folded through pfet mirrors into a and b, or the lows of a and b raised by the multivibrator's loads, followed by a band sweep (`make chaos-band`) of the extracted block. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
