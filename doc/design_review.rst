@@ -91,7 +91,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - A toggle needs the ring at 300 MHz or more for 150 MHz sampled, about 28 CPU minutes for the macro at tt and 31 at ss_cold.
      - high
      - The duty loop keeps the ring at the sampled frequency, 150 to 300 MHz.
-     - macro bench time at tt and ss_cold, in the README: 41 and 38 minutes of wall time in the last whole run, three corners at once beside the crossings run, with both drawn blocks extracted and the KLU solver; 25.4 CPU minutes at tt in a run of its own (doc/notes/macro-extracted-chaos-time.md)
+     - macro bench time at tt and ss_cold, in the README: 22 and 21 minutes of wall time in the last whole run (three corners at once beside one `make sim`), with both drawn blocks extracted and the KLU solver; 25.4 CPU minutes at tt in a run of its own on a loaded machine (doc/notes/macro-extracted-chaos-time.md)
    * - R13
      - The jerk form's chaotic band needs a sign transition within 10% of its step. A bare pair's transition is about 150 mV at 27 C, which asks x for about 2.5 V differential, while 1.62 V leaves about 1 V.
      - medium

@@ -16,7 +16,7 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/sonchaos.toml` in a clean clone, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The ring and duty loop figures come from `signoff sim` runs of the ring and stability benches after the duty loop gained its zero resistor (doc/notes/ring-duty-loop-margin.md). The jitter bench's trim code comes from its search at the corner's trim point. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the whole `signoff run signoff/sonchaos.toml` that `.ci/run` made in a clean clone, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The jitter bench's trim code comes from its search at the corner's trim point. Limits are the specification's, except the rows marked as the project's own.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from one whole `signoff run signoff/sonchaos.toml` in a c
 | slow period sigma (fast periods) | 11.35 | 8.53 | 15.47 | at least 6 |
 | fast to slow ratio | 92.6 | 79.9 | 94.5 | at least 50 (stretch 75 at tt) |
 | ring frequency (MHz, own row) | 190.0 | 159.4 | 195.1 | 150 to 300 |
-| ring duty at the sampler D pin (%) | 50.102 | 50.08 | 50.119 | 49 to 51 |
+| ring duty at the sampler D pin (%) | 50.102 | 50.082 | 50.119 | 49 to 51 |
 | ring duty over 20 seeds (%) | | 49.81 to 50.40 | | 49 to 51 |
 | chaos x peak to peak, 4 to 5 us (mV) | 335.8 | 269.9 | 428.4 | at least 100 |
 | chaos x peak to peak over 20 seeds (mV, own row) | | 122.5 to 329.3 | | at least 100 |
@@ -40,14 +40,14 @@ The figures below come from one whole `signoff run signoff/sonchaos.toml` in a c
 | x divergence over 20 seeds (mV, own row) | | 4.1 to 298.5, 8 seeds below 100 | | at least 100 |
 | replica loop phase margin (deg) | 103.7 | 106.5 | 100.5 | at least 60 |
 | duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
-| minority bits, whole macro (bits sampled) | 11 (22) | 8 (16) | 10 (29) | at least 3 |
-| macro supply current (uA) | 276.2 | 239.8 | 347.3 | at most 500 at tt |
+| minority bits, whole macro (bits sampled) | 8 (22) | 7 (16) | 13 (29) | at least 3 |
+| macro supply current (uA) | 277.0 | 241.0 | 348.3 | at most 500 at tt |
 
 The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow to the attractor's size, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep, and both divergence rows stand in signoff/pending.
 
-In that run the three macro runs (15 us each, KLU solver) took 38 to 41 minutes of wall time, started together beside the crossings run on the eight cores, so the macro's `minutes` is 90.
+In that run the three macro runs (15 us each, KLU solver) took 21 to 22 minutes of wall time, started together on the eight cores beside one `make sim`. An earlier whole run with the crossings beside them took 38 to 41 minutes, so the macro's `minutes` stays 90.
 
-The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. In that run every row held except the duty loop's margin at ff_cold (44.8 deg) and sf (50.7 deg), which the zero resistor raised to 84.5 and 88.3 deg in stability runs at those crossings. The divergence held at all nine (248.7 to 402.2 mV), and the trim steps lay from 1.386 to 1.457 and from 1.305 to 1.391.
+The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. Every row held there. The duty loop's margin, 44.8 deg at ff_cold and 50.7 deg at sf before the loop gained its zero resistor, is now 84.5 to 96.4 deg at the nine crossings. The divergence held at all nine (248.7 to 402.2 mV), and the trim steps lay from 1.386 to 1.457 and from 1.305 to 1.391.
 
 The two drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, whose benches simulate the extracted netlists:
 
@@ -60,7 +60,7 @@ The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15
 
 ![macro run at tt](doc/macro_tt.png)
 
-The macro transient above (`make sim` in a clean clone) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses.
+The macro transient above (`make sim` in a clean clone, 8 minority bits of 22) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses.
 ## Ports
 
 | port | direction | function |
