@@ -20,6 +20,17 @@ No pair size holds all three corners with the chaos extracted, and the schematic
 
 A start-up run at tt of the same core with its inner nodes saved gives, from 4 to 5 us, x at 1.414 V on average (1.508 V at most), the output pair's tail (ima) at 0.532 to 0.541 V, and a and b swinging from 0.71 to 1.26 V. The kept pair's gate-source voltage is about 0.88 V, near 0.35 V above threshold by estimate, while at each low of a and b its drain sits only about 0.17 V above its source, so the pair leaves saturation there. There the multivibrator's swing modulates the steered current and the tail, and the tail reaches x through the pair's gate. A cascode on the pair has no room between the tail and the lows of a and b.
 
+## Folded output
+
+Two study runs folded the pair's currents through pfet mirrors and nfet mirrors into a and b (four devices a side at w=4 l=1), so the pair's drains sit a pfet diode below VDD. The chaos block with the folded output passes its own DRC and LVS. These runs were made on scratch copies and are not in the design. Divergence bench, both blocks extracted:
+
+| output | tt | ss_cold | ff_hot | 20 ss_cold seeds |
+|---|---|---|---|---|
+| pair w=1 l=0.5, folded | 92.7 | 145.3 | 285.3 | 0.1 to 327.6, 7 under 100 |
+| pair w=2 l=0.5, folded | 223.8 | 196.1 | 282.8 | 1.0 to 255.4, 10 under 100 |
+
+Folding lifts the nominal corners, with the w=2 pair above 100 mV at all three, but the seeds still fail about as often as without it. So the coupling from a and b is only part of the cause, and the chaotic band of the extracted block is too narrow for the mismatch at ss_cold.
+
 ## Cause and fix
 
-The cause is not established. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The fix under consideration keeps the pair's drains away from a and b: its currents folded through pfet mirrors into a and b, or the lows of a and b raised by the multivibrator's loads, followed by a band sweep (`make chaos-band`) of the extracted block. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
+The cause is not established. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The next step is a band sweep (`make chaos-band`) of the extracted block, with the folded output, to find how far its main parameter sits from the band's edges at ss_cold, and then a core whose band is wider than the mismatch moves it. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
