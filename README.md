@@ -43,7 +43,7 @@ The figures below come from the whole `signoff run signoff/sonchaos.toml` that `
 | minority bits, whole macro (bits sampled) | 8 (22) | 7 (16) | 13 (29) | at least 3 |
 | macro supply current (uA) | 277.0 | 241.0 | 348.3 | at most 500 at tt |
 
-The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow to the attractor's size, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep, and both divergence rows stand in signoff/pending.
+The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow to the attractor's size, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep and two studies of a folded output, and both divergence rows stand in signoff/pending.
 
 In that run the three macro runs (15 us each, KLU solver) took 21 to 22 minutes of wall time, started together on the eight cores beside one `make sim`. An earlier whole run with the crossings beside them took 38 to 41 minutes, so the macro's `minutes` stays 90.
 

@@ -22,7 +22,7 @@ A start-up run at tt of the same core with its inner nodes saved gives, from 4 t
 
 ## Folded output
 
-Two study runs folded the pair's currents through pfet mirrors and nfet mirrors into a and b (four devices a side at w=4 l=1), so the pair's drains sit a pfet diode below VDD. The chaos block with the folded output passes its own DRC and LVS. These runs were made on scratch copies and are not in the design. Divergence bench, both blocks extracted:
+Two study runs folded the pair's currents through pfet mirrors and nfet mirrors into a and b (four devices a side at w=4 l=1), so the pair's drains sit a pfet diode below VDD. With the w=1 pair the folded chaos block passes its own DRC and LVS (signoff/sonchaos_chaos.toml). These runs were made on scratch copies and are not in the design. Divergence bench, both blocks extracted:
 
 | output | tt | ss_cold | ff_hot | 20 ss_cold seeds |
 |---|---|---|---|---|
