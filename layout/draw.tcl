@@ -46,13 +46,16 @@ set long_resistor 1000.0
 set block_settings {
     sonchaos_chaos {
         piece_limit 27.5
-        pieces {xrsx1 90.0 xrsx2 90.0 xrsy1 90.0 xrsy2 90.0 xrsz1 90.0 xrsz2 90.0 xrg1 90.0 xrg2 90.0}
+        long_piece_limit 90.0
+        long_resistor 400.0
         row_limit 130.0
     }
 }
 set settings [expr {[dict exists $block_settings $block] ? [dict get $block_settings $block] : {}}]
-if {[dict exists $settings piece_limit]} {
-    set piece_limit [dict get $settings piece_limit]
+foreach name {piece_limit long_piece_limit long_resistor} {
+    if {[dict exists $settings $name]} {
+        set $name [dict get $settings $name]
+    }
 }
 set finger_limit 10.0
 set piece_gap [um 0.21]
@@ -353,9 +356,6 @@ foreach device $devices {
     if {[dict get $device model] eq "sky130_fd_pr__res_high_po"} {
         set length [dict get $device params l]
         set limit [expr {$length > $long_resistor ? $long_piece_limit : $piece_limit}]
-        if {[dict exists $settings pieces [dict get $device name]]} {
-            set limit [dict get $settings pieces [dict get $device name]]
-        }
         set count [expr {int(ceil($length / $limit - 1e-9))}]
         set device [dict replace $device count $count piece [format %.2f [expr {double($length) / $count}]]]
     }
