@@ -83,8 +83,8 @@ xmn1 md ref tail VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps
 xmn2 vctl avg tail VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20 um2 for 1 mV sigma
 xmp1 md md VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for a mirror pole near 30 MHz
 xmp2 vctl md VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for a mirror pole near 30 MHz
-* The series resistor places a zero near 5 MHz, ahead of the averaging filter's
-* first pole near 8 MHz, which set the margin where the plant gain is highest.
+* the series resistor puts a zero near 5 mhz, ahead of the averaging filter's first pole
+* near 8 mhz, which set the margin where the plant gain is highest
 xcc vz VSS sky130_fd_pr__cap_mim_m3_1 w=18.4 l=18.4 $ dominant pole, unity gain near 2 MHz
 xrz vctl vz VSS sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 k, zero near 5 MHz
 
