@@ -31,6 +31,17 @@ Two study runs folded the pair's currents through pfet mirrors and nfet mirrors 
 
 Folding lifts the nominal corners, with the w=2 pair above 100 mV at all three, but the seeds still fail about as often as without it. So the coupling from a and b is only part of the cause, and the chaotic band of the extracted block is too narrow for the mismatch at ss_cold.
 
+## Longer window
+
+A study copy of the divergence bench ran both core runs to 12 us after the kick (present design, both blocks extracted, nominal devices) and printed the largest x difference in each window after the kick:
+
+| window after the kick (us) | 0 to 1 | 1 to 2 | 2 to 3 | 3 to 4 | 4 to 5 | 5 to 6 | 6 to 8 | 8 to 10 | 10 to 12 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt (mV) | 6.6 | 18.6 | 19.6 | 331.1 | 364.8 | 369.4 | 218.1 | 326.3 | 249.6 |
+| ss_cold (mV) | 1.4 | 38.8 | 48.6 | 178.3 | 145.9 | 199.2 | 270.4 | 250.7 | 239.5 |
+
+The difference grows to the attractor's size one microsecond after the row's window closes and stays there, so the extracted core is chaotic at both corners and not periodic. It diverges too slowly for the row, which asks the kick to grow a hundredfold within 3 us (an e-folding time of 0.65 us at most), where the core needs 3 to 4 us to grow it two- to three-hundredfold at tt.
+
 ## Cause and fix
 
 The cause is not established. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The next step is a band sweep (`make chaos-band`) of the extracted block, with the folded output, to find how far its main parameter sits from the band's edges at ss_cold, and then a core whose band is wider than the mismatch moves it. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
