@@ -14,6 +14,9 @@ module sonchaos_logic (
     logic rst_meta, rst_sync_n;
     logic slow_meta, slow_sync, slow_prev;
     logic slow_rise;
+    logic counting, measuring;
+    logic [3:0] periods;
+    logic [10:0] elapsed;
 
     // sampler: the fast ring is caught on the jittered slow edge
     always_ff @(posedge slow)
@@ -56,8 +59,43 @@ module sonchaos_logic (
                 rnd <= raw;
         end
 
-    // period counter ports, reserved
-    assign count      = '0;
-    assign count_done = 1'b0;
+    // period counter
+    // count runs from the first synchronised rising edge after count_start to the 16th one after it,
+    // and elapsed stops a measurement 2047 cycles after count_start when slow has stopped
+    always_ff @(posedge clk or negedge rst_sync_n)
+        if (!rst_sync_n) begin
+            counting   <= 1'b0;
+            measuring  <= 1'b0;
+            periods    <= '0;
+            elapsed    <= '0;
+            count      <= '0;
+            count_done <= 1'b0;
+        end else if (count_start) begin
+            counting   <= 1'b1;
+            measuring  <= 1'b0;
+            periods    <= '0;
+            elapsed    <= '0;
+            count      <= '0;
+            count_done <= 1'b0;
+        end else if (counting) begin
+            elapsed <= elapsed + 1'b1;
+            if (measuring)
+                count <= count + 1'b1;
+
+            if (slow_rise) begin
+                measuring <= 1'b1;
+                if (measuring)
+                    periods <= periods + 1'b1;
+            end
+
+            if (measuring && slow_rise && periods == 4'd15) begin
+                counting   <= 1'b0;
+                count_done <= 1'b1;
+            end else if (elapsed == 11'd2046) begin
+                counting   <= 1'b0;
+                count      <= 11'd2047;
+                count_done <= 1'b1;
+            end
+        end
 
 endmodule
