@@ -56,12 +56,12 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - A reset released while slow is high gives a false rising edge two clk cycles later, capturing raw before any sample.
      - medium
      - The synchroniser and edge-detect flops reset to 1, rnd resets to 0, and rnd_valid rises only after a true slow edge.
-     - Icarus reset test with slow held high through the release (logic bench, not built yet); the RTL already has these reset values
+     - Icarus reset test with slow held high through the release, on the mapped netlist and the RTL (logic bench)
    * - R10
      - If slow stops, the period counter waits forever, count_done never rises and the trim procedure hangs.
      - medium
      - The counter saturates at 2047 counted from count_start and raises count_done then.
-     - logic bench with slow held low after count_start (counter not built yet)
+     - Icarus reset test with slow stopped low after count_start, and slow paused for 45 to 60 us in the logic bench's random run
    * - C1
      - No figure tells chaos from a periodic state. The nonlinear slope is a transistor gm, which moves with temperature far more than the resistors, so a corner can settle on a period-two cycle whose alternating periods still pass the sigma, start-up and poker rows.
      - high

@@ -7,7 +7,7 @@ Sonchaos is a SKY130 hard macro that gives a processor's key-generation unit raw
                 +-- ich, ima -> chaos (gm reference, jerk form) -- output pair ---> A, B of mvib -> comparator -> Schmitt -- slow --+
                 +-- iring -> ring (3 steered cells) -> output stage + duty loop -- fast ------------------> D   sampler           |
                                                                                                                 CLK <------------+
- clk, rst_n, count_start -> logic: slow synchroniser, bit capture, period counter (reserved) -> rnd, rnd_valid
+ clk, rst_n, count_start -> logic: slow synchroniser, bit capture, period counter -> rnd, rnd_valid, count, count_done
 ```
 
 The chaos oscillator solves the jerk equations x' = y, y' = z, z' = -a (x + y + z - sgn x) with five identical source-degenerated nfet pairs and MIM state capacitors. Every tail is mirrored from a beta-multiplier reference inside the block whose resistor is the same res_high_po as the degeneration, so gm R is fixed and every coefficient is a ratio of like devices: a is the x over the z capacitance (4 over 13 units, 0.308), and the sign term is a fully steered pair behind a resistor-loaded gain stage. The multivibrator's loads are triode pfets held by a replica loop, its trimmed sinks follow I0 = Iu (18 + code), and its comparator drives a Schmitt trigger and two inverters, so slow rises in about 0.05 ns. The ring is three cells whose starve currents are steered between the stage node and the opposite rail, and a duty loop compares the average of the sampler's D pin with VDD/2 and trims one edge of the output stage.
@@ -72,7 +72,30 @@ The macro transient above (`make sim` in a clean clone, 8 minority bits of 22) s
 | trim0 to trim3 | input | slow frequency trim code, I0 = Iu (18 + code), I0 = 5 uA at code 7 |
 | rnd | output | last sampled bit, in the clk domain, reset to 0 |
 | rnd_valid | output | one clk cycle high for each new bit |
-| count_start, count0 to count10, count_done | input, output | period counter, reserved (the outputs are tied low) |
+| count_start | input | starts a period measurement, synchronous to clk, one or more cycles high |
+| count0 to count10 | output | clk cycles over 16 slow periods, 2047 if slow stops |
+| count_done | output | the count is final, cleared by count_start |
+
+## Logic
+
+rtl/sonchaos_logic.sv holds the sampler, the clk-domain synchronisers, the bit capture and the period counter. The sampler flip-flop takes fast on each rising edge of slow. A rising edge of slow reaches the capture at the third clk edge after it, which loads the sampled bit into rnd and asserts rnd_valid for one cycle. The slow synchroniser and the edge detect reset to 1, so a slow that is high when reset is released gives no bit.
+
+The period counter measures the trimmed slow period in clk cycles. count_start, high for one or more cycles, clears count and count_done. The first synchronised rising edge of slow after it starts the count, and the 16th edge after that stops it and asserts count_done, so count holds the clk cycles of 16 slow periods (400 at 2 MHz). If the 16th edge has not come 2047 cycles after the last cycle of count_start, count is set to 2047 and count_done is asserted. A new count_start restarts a measurement at any time.
+
+| register | bits | reset | function |
+|---|---|---|---|
+| raw | 1 | none | sampler, clocked by slow |
+| rst_meta, rst_sync_n | 2 | 0 | reset synchroniser |
+| slow_meta, slow_sync, slow_prev | 3 | 1 | slow synchroniser and edge detect |
+| rnd, rnd_valid | 2 | 0 | bit capture |
+| counting, measuring | 2 | 0 | counter armed, first edge seen |
+| periods | 4 | 0 | slow periods counted |
+| elapsed | 11 | 0 | cycles since count_start |
+| count, count_done | 12 | 0 | result |
+
+Yosys maps the logic to 143 cells of sky130_fd_sc_hd (37 flip-flops, 1,549 um2).
+
+The logic bench (benches/logic.tcl) has two parts. A Verilator testbench (benches/logic/logic_tb.sv) drives the RTL with 10,000 slow periods of 300 to 3000 ns, each 30 to 70% high and one in 40 followed by a 45 to 60 us pause, a fast signal of 3.3 to 6.7 ns with 10% jitter an edge, and count_start pulses at random times. It compares rnd, rnd_valid, count and count_done with its own model in every clk cycle. An Icarus reset test (benches/logic/reset_tb.v) runs on the mapped netlist with the kit's functional cell models and on the RTL. It fails on any unknown output after reset is released, holds slow high through the release, checks one rnd_valid for each slow edge, a count of 400 for a 500 ns slow, and a count of 2047 exactly 2047 cycles after count_start when slow stops after the first edge. The bench prints the failures of both parts together.
 
 ## Benches
 
@@ -87,6 +110,7 @@ The benches share one core deck, benches/core.cir (bias, chaos and multivibrator
 | trim_span | command | 4 + 64 slow periods at codes 0, 7 and 15 |
 | jitter | command | a ring run, the trim search on transistors at 1.8 V and 27 C with the corner's models, then 4 + 64 slow periods at the corner at the chosen code |
 | macro | deck | whole macro with the logic netlist, 50 MHz clock through 50 ohm, 15 us |
+| logic | command, no corners | a Verilator testbench of the RTL against its own model of the logic over 10,000 random slow periods, and an Icarus reset test of the mapped netlist and the RTL |
 | sign | deck | the chaos block's sign stage, x swept with y and z held (run by hand, no row) |
 | mvib_alone, chaos_alone | deck | each drawn block alone on bench currents, in its own configuration of kind analog |
 
