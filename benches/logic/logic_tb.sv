@@ -2,7 +2,7 @@
 
 module logic_tb;
 
-    // clk edges fall on multiples of 4 ps, slow edges on 2 mod 4 and fast edges on odd
+    // clk edges lie on multiples of 4 ps, slow edges on 2 mod 4 and fast edges on odd
     // picoseconds, so no two inputs ever move in the same time step
     localparam longint CLK_HALF = 10000;
     localparam int SLOW_PERIODS = 10000;
@@ -41,7 +41,7 @@ module logic_tb;
 
     always #(CLK_HALF) clk = ~clk;
 
-    // reference model, in clk edges: edge counts posedges of clk
+    // reference model, indexed by clk rising edge
     longint edge_index = 0;
     bit running = 0;
     bit rises_due[longint];
