@@ -120,7 +120,7 @@ export TNS_END_PERCENT = 100
 
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 10 10 90 90
-export DONT_BUFFER_PORTS = 1
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 export PRE_FLOORPLAN_TCL = [file join $dir keep_fast.tcl]
 export OR_SEED = 7
 }]
