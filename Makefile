@@ -14,10 +14,10 @@ APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
 all: logic layout
 
-# packages from debian; yosys, ngspice, magic, klayout, signoff and the kit come with the machine image
+# packages from debian; yosys, ngspice, magic, klayout, openroad with its flow scripts, signoff and the kit come with the machine image
 tools:
 	@command -v tclsh >/dev/null || { apt-get update -qq && $(APT_INSTALL) tcl; }
-	@for tool in yosys ngspice magic klayout signoff; do \
+	@for tool in yosys ngspice magic klayout openroad signoff; do \
 		command -v $$tool >/dev/null || { echo "make: $$tool is not installed; it comes with the machine image" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/sky130A || { echo "make: no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }

@@ -100,7 +100,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 }
 
-# the ring drives the sampler directly, so the flow may neither buffer nor resize the fast net
+# the ring drives the sampler directly, so the flow must not buffer the fast net
 write_file [file join $dir keep_fast.tcl] "set_dont_touch \[get_nets fast\]\n"
 
 # flow settings
@@ -200,6 +200,11 @@ set figures [measure::printed [read_file $report_log]]
 foreach name {setup_slack_ns hold_slack_ns drc_errors antenna_violations unrouted_nets fast_dont_touch} {
     if {![dict exists $figures $name]} {
         fail "no $name in $report_log"
+    }
+}
+foreach name {setup_slack_ns hold_slack_ns} {
+    if {![string is double -strict [dict get $figures $name]]} {
+        fail "$name is not a number in $report_log"
     }
 }
 if {[dict get $figures fast_dont_touch] != 1} {

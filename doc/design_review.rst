@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - The duty bench loads the ring buffer with the sampler directly, but the stock flow may buffer the fast port or add hold buffers on it. A buffer with 70 ps between its rise and fall delays moves the duty by about 1% at 200 MHz.
      - medium
      - The flow script must keep the fast net free of buffers, and the flow bench must fail unless the routed netlist joins the fast port straight to the sampler's D pin.
-     - flow bench (not built yet)
+     - flow bench (flow_setup_slack, flow_hold_slack, flow_violations), which exits with an error and gives no figure when the check fails. The fast net is marked dont_touch for the whole flow. Without the mark the stock port buffering put a delay buffer on fast, and the check failed as it should
    * - C4
      - The start-up row counted slow edges from 0 to 5 us, so the edge that the supply ramp carries through the output inverter and the comparator's first flip made two full edges with no oscillation at all.
      - medium

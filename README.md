@@ -56,6 +56,8 @@ The two drawn blocks pass DRC (KLayout and Magic) and LVS in their own configura
 | sonchaos_chaos | 46,356 um2 | x peak to peak, bench currents (mV) | 339.7 | 276.4 | 434.8 |
 | sonchaos_mvib | 19,921 um2 | frequency, bench currents of code 7 (MHz) | 2.370 | 1.798 | 3.252 |
 
+The logic's flow bench (`signoff sim signoff/sonchaos.toml flow --corner tt`, ahead of the next whole run) routes 38 cells on a 100 by 100 um die in 45 s of wall time on two cores. Worst setup slack is 14.121 ns on the slow library (ss, -40 C, 1.60 V) and worst hold slack 0.145 ns on the fast one (ff, -40 C, 1.95 V), both with the 5% derate, and the route has no DRC, antenna or unrouted-net violation. The routed netlist joins fast to the sampler's D pin with no other cell on the net.
+
 The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15.1% and 13.0% of its step at tt, ss_cold and ff_hot, above the 10% of the plan. The chaos band sweep (doc/chaos-band.md) was made on the schematic with the earlier output pair and multivibrator, and held 20 of its 21 points.
 
 ![macro run at tt](doc/macro_tt.png)
@@ -87,6 +89,7 @@ The benches share one core deck, benches/core.cir (bias, chaos and multivibrator
 | trim_span | command | 4 + 64 slow periods at codes 0, 7 and 15 |
 | jitter | command | a ring run, the trim search on transistors at 1.8 V and 27 C with the corner's models, then 4 + 64 slow periods at the corner at the chosen code |
 | macro | deck | whole macro with the logic netlist, 50 MHz clock through 50 ohm, 15 us |
+| flow | command | the logic through OpenROAD's stock flow to the final route, timed on the slow and fast libraries with a 5% derate; fails unless fast joins the sampler's D pin alone |
 | sign | deck | the chaos block's sign stage, x swept with y and z held (run by hand, no row) |
 | mvib_alone, chaos_alone | deck | each drawn block alone on bench currents, in its own configuration of kind analog |
 
@@ -109,7 +112,7 @@ make test
 
 Other targets: `make crossings` runs the crossings configuration and writes doc/crossings.md, and `make chaos-band` sweeps the chaos oscillator's a from 0.85 to 1.15 of its value at tt, ss_cold and ff_hot on the schematic.
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, KLayout, Yosys (with read_slang) and the sky130A PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the pending list is empty the verdict is SIGNOFF OPEN at best.
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, KLayout, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the pending list is empty the verdict is SIGNOFF OPEN at best.
 
 ## Documents
 
