@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
-.PHONY: all logic layout layout-png test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
+.PHONY: all logic layout model layout-png test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
 
 all: logic layout
 
@@ -34,6 +34,14 @@ build/logic/sonchaos_logic.v: rtl/sonchaos_logic.sv scripts/synth_logic.tcl | to
 
 build/logic/sonchaos_logic.spice: build/logic/sonchaos_logic.v tcl/vlog2spice.tcl
 	tclsh tcl/vlog2spice.tcl $< $(KIT_CELLS) $@
+
+# real-number model; no -march=native, so the binary runs on any machine of the farm
+model: build/model/sonchaos_model
+
+build/model/sonchaos_model: model/sonchaos_model.sv
+	mkdir -p build/model
+	verilator --binary -O3 -CFLAGS -O2 --top-module sonchaos_model --Mdir build/model/obj -o sonchaos_model $< > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/sonchaos_model $@
 
 layout: $(foreach block,$(DRAWN),build/layout/$(block)/$(block).gds)
 
