@@ -1,10 +1,141 @@
 source [file join [file dirname [info script]] core.tcl]
 source [file join $root benches ring_post.tcl]
 source [file join $root benches model_blocks.tcl]
+source [file join $root tcl fips.tcl]
+source [file join $root tcl trim.tcl]
 
 set started [clock milliseconds]
-set params [fit_point corner $env(SIGNOFF_HEADER) [expr {$vdd / 2.0}]]
-dict for {name value} $params {
-    puts "$name = $value"
+set blocks 100
+set binding_blocks 20
+set runs 2
+set sigma_periods 20000
+set skip 4
+set count 64
+
+if {[catch {exec make -s -C $root model >@ stdout 2>@ stderr} message]} {
+    fail "the model does not build: $message"
 }
-puts "wall_s = [expr {([clock milliseconds] - $started) / 1000.0}]"
+set binary [file join $root build model sonchaos_model]
+
+# children's cpu time so far, ngspice and the model, from the kernel's account of this process
+proc children_cpu {} {
+    set handle [open /proc/[pid]/stat]
+    set fields [lrange [regsub {^.*\) } [read $handle] {}] 0 end]
+    close $handle
+    return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
+}
+
+# model runs side by side, each a list of plusargs; returns their cpu seconds
+proc model_runs {arguments} {
+    global binary dir
+    set commands {}
+    set index 0
+    foreach plusargs $arguments {
+        lappend commands "/usr/bin/time -f %U+%S -o [file join $dir time$index.txt] $binary $plusargs > [file join $dir model$index.log] 2>&1 &"
+        incr index
+    }
+    if {[catch {exec sh -c "cd $dir && [join $commands { }] wait"} message]} {
+        fail "model runs: $message"
+    }
+    set seconds 0.0
+    for {set n 0} {$n < $index} {incr n} {
+        set handle [open [file join $dir model$n.log]]
+        set text [read $handle]
+        close $handle
+        if {![regexp {sonchaos_model: \d+ bits} $text]} {
+            fail "model run $n failed: [string trim $text]"
+        }
+        set handle [open [file join $dir time$n.txt]]
+        set seconds [expr "$seconds + [string trim [read $handle]]"]
+        close $handle
+    }
+    return $seconds
+}
+
+set model_cpu 0.0
+proc read_counts {params code reads} {
+    global dir model_cpu
+    set path [file join $dir counts$code.txt]
+    set model_cpu [expr {$model_cpu + [model_runs [list "+params=$params +code=$code +start=1 +counts=$reads +counts_out=$path"]]}]
+    set handle [open $path]
+    set counts [split [string trim [read $handle]] \n]
+    close $handle
+    return $counts
+}
+
+# ring at the corner, the ring bench as it is
+run_deck ring [bench_deck ring.sp]
+set ring [ring_figures [file join $dir ring.dat] $vdd]
+set ring_params [dict create ring_freq [expr {1e6 * [dict get $ring freq_mhz]}] ring_duty [expr {[dict get $ring duty_pct] / 100.0}]]
+
+# fit and trim search at 1.8 V and 27 C with the corner's models
+set trim_params [dict merge [fit_point trim [trim_point_header] 0.9] $ring_params]
+model::write_params [file join $dir trim.params] $trim_params "fitted at 1.8 V, 27 C with the $corner models"
+set search [trim::search [list read_counts [file join $dir trim.params]]]
+set code [dict get $search code]
+
+# fit at the corner and the bit streams at the chosen code
+set corner_params [dict merge [fit_point corner $env(SIGNOFF_HEADER) [expr {$vdd / 2.0}]] $ring_params]
+model::write_params [file join $dir corner.params] $corner_params "fitted at the $corner corner"
+set arguments {}
+for {set run 0} {$run < $runs} {incr run} {
+    set plusargs "+params=[file join $dir corner.params] +code=$code +start=[expr {$run + 1}] +bits=[expr {$blocks / $runs * 20000}] +bits_out=[file join $dir bits$run.txt]"
+    if {$run == 0} {
+        append plusargs " +periods=$sigma_periods +periods_out=[file join $dir periods.txt]"
+    }
+    lappend arguments $plusargs
+}
+set model_cpu [expr {$model_cpu + [model_runs $arguments]}]
+
+set streams {}
+for {set run 0} {$run < $runs} {incr run} {
+    if {[catch {fips::read_blocks [file join $dir bits$run.txt]} result]} {
+        fail $result
+    }
+    lappend streams {*}$result
+}
+if {[llength $streams] != $blocks} {
+    fail "the model gave [llength $streams] blocks, $blocks expected"
+}
+set pokers [lmap bits $streams {fips::poker $bits}]
+set first [lrange $pokers 0 $binding_blocks-1]
+
+set handle [open [file join $dir periods.txt]]
+set periods [split [string trim [read $handle]] \n]
+close $handle
+set model_mean [measure::mean $periods]
+set model_sigma [measure::sigma $periods]
+
+# transistor core at the corner and the chosen code, typical only
+if {$corner eq "tt"} {
+    set core [lrange [slow_periods core $code [expr {$settle + ($skip + $count + 7) / 1.5e6}] [expr {$skip + $count}]] $skip end]
+    set core_sigma [measure::sigma $core]
+}
+
+dict for {tried frequency} [dict get $search frequencies] {
+    puts [format "search_code${tried}_mhz = %.4f" [expr {$frequency * 1e-6}]]
+}
+puts "chosen_code = $code"
+puts [format "poker_max = %.2f" [tcl::mathfunc::max {*}$first]]
+puts [format "poker_min = %.2f" [tcl::mathfunc::min {*}$first]]
+puts [format "poker_max_100 = %.2f" [tcl::mathfunc::max {*}$pokers]]
+set monobits [lmap bits [lrange $streams 0 $binding_blocks-1] {fips::monobit $bits}]
+puts "monobit_min = [tcl::mathfunc::min {*}$monobits]"
+puts "monobit_max = [tcl::mathfunc::max {*}$monobits]"
+puts "runs_passed = [tcl::mathop::+ {*}[lmap bits [lrange $streams 0 $binding_blocks-1] {fips::runs $bits}]]"
+puts "long_run_max = [tcl::mathfunc::max {*}[lmap bits [lrange $streams 0 $binding_blocks-1] {fips::long_run $bits}]]"
+puts [format "model_freq_mhz = %.4f" [expr {1e-6 / $model_mean}]]
+puts [format "model_sigma_ns = %.3f" [expr {$model_sigma * 1e9}]]
+puts [format "model_sigma_pct = %.2f" [expr {100 * $model_sigma / $model_mean}]]
+if {$corner eq "tt"} {
+    puts [format "core_sigma_ns = %.3f" [expr {$core_sigma * 1e9}]]
+    puts [format "core_freq_mhz = %.4f" [expr {1e-6 / [measure::mean $core]}]]
+    puts [format "sigma_error_pct = %.2f" [expr {100 * abs($model_sigma - $core_sigma) / $core_sigma}]]
+}
+foreach {point params} [list trim $trim_params corner $corner_params] {
+    lassign [dict get $params residuals] rx ry rz
+    puts [format "${point}_fit_residual_pct = %.3f" [expr {100 * max($rx, $ry, $rz)}]]
+}
+puts [format "model_cpu_s = %.1f" $model_cpu]
+puts [format "bench_cpu_s = %.1f" [children_cpu]]
+puts [format "bench_wall_s = %.1f" [expr {([clock milliseconds] - $started) / 1000.0}]]

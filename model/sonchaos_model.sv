@@ -13,7 +13,8 @@ module sonchaos_model;
     real chaos_kxy, chaos_lx, chaos_kyz, chaos_ly;
     real chaos_kzx, chaos_kzy, chaos_kzz, chaos_ks, chaos_sat_width;
     real sign_offset, sign_width, sign_delay;
-    real steer_gain, steer_width, steer_bias;
+    real steer_gain, steer_width, steer_bias, steer_tail;
+    real steer_scale;
     real mvib_charge, mvib_delay;
     real ring_freq, ring_duty;
 
@@ -36,9 +37,11 @@ module sonchaos_model;
         return $tanh((value - sign_offset) / sign_width);
     endfunction
 
-    // share of the output pair's tail steered into a
+    // share of the output pair's tail steered into a; the pair's overdrive, and so its width, goes as the root of the tail
     function automatic real steering(input real value);
-        return steer_gain * $tanh(value / steer_width) + steer_bias;
+        real share;
+        share = steer_gain * $tanh(value / (steer_width * steer_scale)) + steer_bias;
+        return share > 1.0 ? 1.0 : (share < -1.0 ? -1.0 : share);
     endfunction
 
     // x at a time `back` before the newest history point, linearly interpolated
@@ -83,6 +86,11 @@ module sonchaos_model;
         sign_now = s2;
     endtask
 
+    // charge at which the pair switches; a negative fitted delay lowers it by the charge of that time
+    function automatic real threshold(input real current);
+        return mvib_delay < 0.0 ? mvib_charge + mvib_delay * current : mvib_charge;
+    endfunction
+
     // parameter file
     real values [string];
 
@@ -103,7 +111,7 @@ module sonchaos_model;
                   "chaos_kxy", "chaos_lx", "chaos_kyz", "chaos_ly",
                   "chaos_kzx", "chaos_kzy", "chaos_kzz", "chaos_ks", "chaos_sat_width",
                   "sign_offset", "sign_width", "sign_delay",
-                  "steer_gain", "steer_width", "steer_bias",
+                  "steer_gain", "steer_width", "steer_bias", "steer_tail",
                   "mvib_charge", "mvib_delay", "ring_freq", "ring_duty"};
         handle = $fopen(path, "r");
         if (handle == 0) begin
@@ -150,6 +158,7 @@ module sonchaos_model;
         steer_gain = take("steer_gain");
         steer_width = take("steer_width");
         steer_bias = take("steer_bias");
+        steer_tail = take("steer_tail");
         mvib_charge = take("mvib_charge");
         mvib_delay = take("mvib_delay");
         ring_freq = take("ring_freq");
@@ -220,14 +229,15 @@ module sonchaos_model;
             $display("sonchaos_model: the sign delay %g s is outside one step to the history length", lag);
             $fatal(1);
         end
-        if (chaos_sat_width < 0 || mvib_charge <= 0 || mvib_delay < 0 || ring_freq <= 0 || ring_duty <= 0 || ring_duty >= 1) begin
-            $display("sonchaos_model: chaos_sat_width must not be negative, mvib_charge and ring_freq positive, mvib_delay not negative, ring_duty within 0 to 1");
+        if (chaos_sat_width < 0 || steer_tail <= 0 || mvib_charge <= 0 || ring_freq <= 0 || ring_duty <= 0 || ring_duty >= 1) begin
+            $display("sonchaos_model: chaos_sat_width must not be negative, steer_tail, mvib_charge and ring_freq positive, ring_duty within 0 to 1");
             $fatal(1);
         end
 
         // bias at the code
         i0 = bias_unit * (bias_offset + code);
         tail = tail_ratio * i0;
+        steer_scale = $sqrt(tail / steer_tail);
 
         // start state from the start number, a fixed generator
         seed = 32'd12345 + 32'd2654435761 * start;
@@ -322,15 +332,17 @@ module sonchaos_model;
                         end
                     end
                 end else begin
-                    need = (mvib_charge - charge) / current;
+                    need = (threshold(current) - charge) / current;
+                    if (need < 0.0)
+                        need = 0.0;
                     if (need > remaining) begin
                         charge += current * remaining;
                         remaining = 0.0;
                     end else begin
                         remaining -= need;
-                        charge = mvib_charge;
+                        charge = threshold(current);
                         waiting = 1;
-                        wait_left = mvib_delay;
+                        wait_left = mvib_delay > 0.0 ? mvib_delay : 0.0;
                     end
                 end
             end

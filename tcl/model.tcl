@@ -5,7 +5,7 @@ namespace eval model {
         bias_unit bias_offset tail_ratio
         chaos_kxy chaos_lx chaos_kyz chaos_ly chaos_kzx chaos_kzy chaos_kzz chaos_ks chaos_sat_width
         sign_offset sign_width sign_delay
-        steer_gain steer_width steer_bias
+        steer_gain steer_width steer_bias steer_tail
         mvib_charge mvib_delay
         ring_freq ring_duty
     }
@@ -128,6 +128,9 @@ proc model::derivative {times values} {
 }
 
 proc model::saturated {values width} {
+    if {$width == 0} {
+        return $values
+    }
     return [lmap value $values {expr {$width * tanh($value / $width)}}]
 }
 
@@ -268,6 +271,11 @@ proc model::fit_chaos {times x y z sign} {
     set width [golden [list model::width_residual $data $delay] 0.03 10.0]
     set delay [golden [list model::delay_residual $data $width] 0.1e-9 $longest]
     lassign [chaos_equations $data $width $delay] coefficients residuals
+
+    # a width at the top of the search is far beyond the swing: the pairs stay linear, written as zero
+    if {$width > 9.5} {
+        set width 0.0
+    }
     lassign $coefficients cx cy cz
     return [dict create \
         chaos_kxy [lindex $cx 0] chaos_lx [expr {-[lindex $cx 1]}] \
@@ -321,7 +329,7 @@ proc model::delay_residual {data width delay} {
     return [residual $columns [least_squares $columns $dz] $dz]
 }
 
-# output pair: g = (ia - ib) / (ia + ib) = gain tanh(x / width) + bias
+# output pair: g = (ia - ib) / (ia + ib) = gain tanh(x / width) + bias, at its tail current
 proc model::fit_steering {x ia ib} {
     numbers "the steering x" $x 20
     numbers "the current ia" $ia 20
@@ -339,7 +347,8 @@ proc model::fit_steering {x ia ib} {
     set ones [lrepeat [llength $x] 1.0]
     set width [golden [list model::steering_residual $x $g $ones] 0.01 10.0]
     lassign [least_squares [list [sign_shape $x 0 $width] $ones] $g] gain bias
-    return [dict create steer_gain $gain steer_width $width steer_bias $bias]
+    set tail [expr {([tcl::mathop::+ {*}$ia] + [tcl::mathop::+ {*}$ib]) / [llength $ia]}]
+    return [dict create steer_gain $gain steer_width $width steer_bias $bias steer_tail $tail]
 }
 
 proc model::steering_residual {x g ones width} {
