@@ -57,6 +57,7 @@ proc sign_run {name header} {
 }
 
 # multivibrator alone with both sinks at 2 i0 and the replica at i0, mean of ten periods after 4 us
+# the run is 20 us long, so ten periods fit down to 0.7 MHz (code 0 with the ss models at the trim point)
 proc mvib_run {name header i0 level} {
     global dir
     set body [bench_deck mvib_alone.sp]
@@ -64,7 +65,8 @@ proc mvib_run {name header i0 level} {
         "isinka a 0 10u" "isinka a 0 [expr {2 * $i0}]" \
         "isinkb b 0 10u" "isinkb b 0 [expr {2 * $i0}]" \
         "isinkrep irep 0 5u" "isinkrep irep 0 $i0" \
-        "mvib_alone.dat" "$name.dat"] $body]
+        "mvib_alone.dat" "$name.dat" \
+        "tran 2n 12u uic" "tran 2n 20u uic"] $body]
     run_deck $name $body $header
     set table [measure::read_table [file join $dir $name.dat]]
     set rises {}
@@ -74,7 +76,7 @@ proc mvib_run {name header i0 level} {
         }
     }
     if {[llength $rises] < 11} {
-        fail "the $name run has [llength $rises] rising slow edges from 4 to 12 us, 11 needed"
+        fail "the $name run has [llength $rises] rising slow edges from 4 to 20 us, 11 needed"
     }
     return [measure::mean [measure::differences [lrange $rises 0 10]]]
 }
