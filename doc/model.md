@@ -64,24 +64,24 @@ Figures of the model fitted from the extracted chaos oscillator and multivibrato
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| chosen code | 4 | | | |
-| poker_max, 20 blocks | 28.17 | | | at most 57 |
-| poker_min, 20 blocks | 7.33 | | | at least 1.03 |
-| poker_max_100, 100 blocks | 37.57 | | | at most 46 |
-| monobit, 20 blocks | 9887 to 10179 | | | printed |
-| runs test passed, 20 blocks | 20 | | | printed |
-| longest run, 20 blocks | 18 | | | printed |
-| model slow frequency (MHz) | 1.9483 | | | |
-| model slow period sigma (ns) | 79.06 | | | |
-| model slow period sigma (%) | 15.40 | | | |
+| chosen code | 4 | 10 | 0 | |
+| poker_max, 20 blocks | 28.17 | 32.62 | 38.16 | at most 57 |
+| poker_min, 20 blocks | 7.33 | 10.50 | 8.49 | at least 1.03 |
+| poker_max_100, 100 blocks | 37.57 | 32.86 | 43.12 | at most 46 |
+| monobit, 20 blocks | 9887 to 10179 | 9905 to 10125 | 9941 to 10141 | printed |
+| runs test passed, 20 blocks | 20 | 20 | 20 | printed |
+| longest run, 20 blocks | 18 | 17 | 17 | printed |
+| model slow frequency (MHz) | 1.9483 | 2.0059 | 2.1651 | |
+| model slow period sigma (ns) | 79.06 | 53.02 | 65.10 | |
+| model slow period sigma (%) | 15.40 | 10.63 | 14.09 | |
 | transistor core sigma, 64 periods (ns) | 63.71 | | | |
 | transistor core frequency (MHz) | 1.8690 | | | |
 | sigma_error_pct | 24.09 | | | at most 20 |
-| model CPU (s) | 140.0 | | | |
-| bench CPU, ngspice and model (s) | 351.4 | | | |
-| bench wall time (s) | 300.8 | | | |
+| model CPU (s) | 140.0 | 134.3 | 125.9 | |
+| bench CPU, ngspice and model (s) | 351.4 | 261.7 | 257.8 | |
+| bench wall time (s) | 300.8 | 213.7 | 215.1 | |
 
-The sigma agreement at tt is not met (see Model slow period sigma above the transistor core). The model's frequency at code 4 is 4.2% above the core's, and the model chose code 4 where the transistor search of the jitter bench chose code 6.
+The sigma agreement at tt is not met (see Model slow period sigma above the transistor core). The model's frequency at code 4 is 4.2% above the core's, and the model chose code 4 where the transistor search of the jitter bench chose code 6 (11 and 0 against the model's 10 and 0 at ss_cold and ff_hot). The ff_hot search on the model gives equal frequencies at codes 3 and 4 (2.498 MHz) and at codes 12 and 13 (3.745 MHz), so the model's multivibrator locks to its chaos at those codes with the ss trim point's fit, as the first circuit did at ff_hot.
 
 ## Tests
 
