@@ -81,7 +81,7 @@ Figures of the model fitted from the extracted chaos oscillator and multivibrato
 | bench CPU, ngspice and model (s) | 351.4 | 261.7 | 257.8 | |
 | bench wall time (s) | 300.8 | 213.7 | 215.1 | |
 
-The sigma agreement at tt is not met (see Model slow period sigma above the transistor core). The model's frequency at code 4 is 4.2% above the core's, and the model chose code 4 where the transistor search of the jitter bench chose code 6 (11 and 0 against the model's 10 and 0 at ss_cold and ff_hot). The ff_hot search on the model gives equal frequencies at codes 3 and 4 (2.498 MHz) and at codes 12 and 13 (3.745 MHz), so the model's multivibrator locks to its chaos at those codes with the ss trim point's fit, as the first circuit did at ff_hot.
+The sigma agreement at tt is not met (see Model slow period sigma above the transistor core). The model's frequency at code 4 is 4.2% above the core's, and the model chose code 4 where the transistor search of the jitter bench chose code 6 (11 and 0 against the model's 10 and 0 at ss_cold and ff_hot). The ff_hot search on the model gives equal frequencies at codes 3 and 4 (2.498 MHz) and at codes 12 and 13 (3.745 MHz), so the model's multivibrator locks to its chaos at those codes with the fit at the ff trim point (1.8 V, 27 C), as the first circuit did at ff_hot.
 
 ## Tests
 
