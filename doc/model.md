@@ -23,13 +23,15 @@ While slow is high the capacitor carries I0 + ia, and while it is low I0 + ib. W
 
 The fast signal is a phase that advances by f dt each step and is kept within one cycle, high while it is below the duty. A rising edge of slow samples it at the edge's time within the step. The period counter follows the logic: a two-flop synchroniser of slow on a 50 MHz clock and a count of clock cycles from one synchronised rising edge over the next 16, saturated at 2047.
 
+The chaos runs free of the multivibrator in the model. In the core the multivibrator entrains the chaos through a and b, which the model does not reproduce (see Model slow period sigma above the transistor core).
+
 ## Parameters
 
 | name | symbol | unit | block run |
 |---|---|---|---|
 | bias_unit | Iu | A | bias block alone at every code (operating point, a at 0.7 V, ima at 0.55 V) |
 | bias_offset | n | units | as bias_unit |
-| tail_ratio | r | | as bias_unit |
+| tail_ratio | r | 1 | as bias_unit |
 | chaos_kxy, chaos_kyz | kxy, kyz | 1/s | chaos block alone, 6 us on a 0.5 ns grid, linear least squares on central differences after 1.5 us |
 | chaos_lx, chaos_ly | lx, ly | 1/s | as chaos_kxy |
 | chaos_kzx, chaos_kzy, chaos_kzz | kzx, kzy, kzz | 1/s | as chaos_kxy |
@@ -37,10 +39,10 @@ The fast signal is a phase that advances by f dt each step and is kept within on
 | chaos_sat_width | W | V | as chaos_kxy, golden-section search on the summed residual from 0.03 to 10 V |
 | sign_offset, sign_width | xs, ws | V | sign stage dc sweep, tanh plus a line fitted within 0.25 V |
 | sign_delay | d | s | chaos block, golden-section search on the z residual from 0.1 to 30 ns |
-| steer_gain, steer_width, steer_bias | gs, wg, gb | , V, | chaos block, (ia - ib) / (ia + ib) against x |
+| steer_gain, steer_width, steer_bias | gs, wg, gb | 1, V, 1 | chaos block, (ia - ib) / (ia + ib) against x |
 | steer_tail | ima_fit | A | chaos block, mean of ia + ib |
 | mvib_charge, mvib_delay | Q, td | C, s | multivibrator alone with both sinks at 2 I0 of code 0 and of code 15, ten periods each |
-| ring_freq, ring_duty | f, duty | Hz, | ring bench at the corner |
+| ring_freq, ring_duty | f, duty | Hz, 1 | ring bench at the corner |
 
 The chaos block runs with its bench currents (ich 10 uA, ima from the bias run at code 7) and a and b held through 1 kohm at 1.0 V. The model takes the file as `name = value` lines (lines starting with # are comments) and stops on a missing or unknown name.
 
@@ -77,9 +79,9 @@ Figures of the model fitted from the extracted chaos oscillator and multivibrato
 | transistor core sigma, 64 periods (ns) | 63.71 | | | |
 | transistor core frequency (MHz) | 1.8690 | | | |
 | sigma_error_pct | 24.09 | | | at most 20 |
-| model CPU (s) | 140.0 | 134.3 | 125.9 | |
-| bench CPU, ngspice and model (s) | 351.4 | 261.7 | 257.8 | |
-| bench wall time (s) | 300.8 | 213.7 | 215.1 | |
+| model CPU (s) | 140.7 | 134.3 | 125.9 | |
+| bench CPU, ngspice and model (s) | 371.6 | 261.7 | 257.8 | |
+| bench wall time (s) | 320.8 | 213.7 | 215.1 | |
 
 The sigma agreement at tt is not met (see Model slow period sigma above the transistor core). The model's frequency at code 4 is 4.2% above the core's, and the model chose code 4 where the transistor search of the jitter bench chose code 6 (11 and 0 against the model's 10 and 0 at ss_cold and ff_hot). The ff_hot search on the model gives equal frequencies at codes 3 and 4 (2.498 MHz) and at codes 12 and 13 (3.745 MHz), so the model's multivibrator locks to its chaos at those codes with the fit at the ff trim point (1.8 V, 27 C), as the first circuit did at ff_hot.
 

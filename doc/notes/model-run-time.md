@@ -6,4 +6,4 @@ The fit's search for the saturation width ends at its upper bound (10 V against 
 
 Halving the step from 1 ns to 0.5 ns moved the slow period sigma over 20,000 periods from 79.06 to 79.48 ns (start state 1) and 79.07 to 79.26 ns (start state 2), and the mean frequency by under 0.1%, so the bench keeps 1 ns.
 
-One model bench at tt (`signoff sim signoff/sonchaos.toml model --corner tt`) took 140.0 CPU seconds in the model (two runs of 50 blocks side by side, user and system time from /usr/bin/time), 351.4 CPU seconds in all of its children (ngspice and the model, from the kernel's account of the bench process) and 300.8 s of wall time.
+One model bench at tt (`signoff sim signoff/sonchaos.toml model --corner tt`) took 140.7 CPU seconds in the model (two runs of 50 blocks side by side, user and system time from /usr/bin/time), 371.6 CPU seconds in all of its children (ngspice and the model, from the kernel's account of the bench process) and 320.8 s of wall time.
