@@ -10,14 +10,14 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
-.PHONY: all logic layout model layout-png test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
+.PHONY: all logic layout model layout-png test test-tcl signoff pending sim crossings chaos-band trim tools plot-tools clean
 
 all: logic layout
 
 # packages from debian; yosys, ngspice, magic, klayout, openroad with its flow scripts, signoff and the kit come with the machine image
 tools:
 	@command -v tclsh >/dev/null || { apt-get update -qq && $(APT_INSTALL) tcl; }
-	@for tool in yosys ngspice magic klayout openroad signoff; do \
+	@for tool in yosys ngspice magic klayout openroad verilator iverilog signoff; do \
 		command -v $$tool >/dev/null || { echo "make: $$tool is not installed; it comes with the machine image" >&2; exit 1; }; \
 	done
 	@test -d $(PDK_ROOT)/sky130A || { echo "make: no sky130A under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
@@ -35,7 +35,7 @@ build/logic/sonchaos_logic.v: rtl/sonchaos_logic.sv scripts/synth_logic.tcl | to
 build/logic/sonchaos_logic.spice: build/logic/sonchaos_logic.v tcl/vlog2spice.tcl
 	tclsh tcl/vlog2spice.tcl $< $(KIT_CELLS) $@
 
-# real-number model; no -march=native, so the binary runs on any machine of the farm
+# real-number model; no -march=native, which gcc 12 miscompiles on some hosts
 model: build/model/sonchaos_model
 
 build/model/sonchaos_model: model/sonchaos_model.sv
@@ -66,10 +66,10 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-signoff: logic layout
+signoff: logic layout model
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: logic layout pending signoff test-tcl
+test: logic layout model pending signoff test-tcl
 
 sim: logic layout plot-tools
 	mkdir -p build/sim
@@ -83,6 +83,10 @@ crossings: logic layout
 
 chaos-band: logic layout
 	tclsh scripts/chaos_band.tcl
+
+# doc/trim_table.md
+trim: logic layout model
+	tclsh scripts/trim_table.tcl
 
 clean:
 	rm -rf build

@@ -1,0 +1,57 @@
+# the model's build, its runs from a command bench, and the trim search on it
+
+source [file join $root benches model_blocks.tcl]
+source [file join $root tcl trim.tcl]
+
+# benches of several corners start together, so one build at a time
+file mkdir [file join $root build]
+if {[catch {exec flock [file join $root build model.lock] make -s -C $root model >@ stdout 2>@ stderr} message]} {
+    fail "the model does not build: $message"
+}
+set model_binary [file join $root build model sonchaos_model]
+set model_cpu 0.0
+
+# model runs side by side, each a list of plusargs; adds their cpu seconds to model_cpu
+proc model_runs {name arguments} {
+    global model_binary dir model_cpu
+    set commands {}
+    set index 0
+    foreach plusargs $arguments {
+        lappend commands "/usr/bin/time -f %U+%S -o [file join $dir ${name}_time$index.txt] $model_binary $plusargs > [file join $dir ${name}_model$index.log] 2>&1 &"
+        incr index
+    }
+    if {[catch {exec sh -c "cd $dir && [join $commands { }] wait"} message]} {
+        fail "model runs: $message"
+    }
+    for {set n 0} {$n < $index} {incr n} {
+        set handle [open [file join $dir ${name}_model$n.log]]
+        set text [read $handle]
+        close $handle
+        if {![regexp {sonchaos_model: \d+ bits} $text]} {
+            fail "model run $name $n failed: [string trim $text]"
+        }
+        set handle [open [file join $dir ${name}_time$n.txt]]
+        set model_cpu [expr "$model_cpu + [string trim [read $handle]]"]
+        close $handle
+    }
+}
+
+# counter reads at one code, as the production procedure takes them
+proc model_counts {params code reads} {
+    global dir
+    set path [file join $dir trim_counts$code.txt]
+    model_runs trim_code$code [list "+params=$params +code=$code +start=1 +counts=$reads +counts_out=$path"]
+    set handle [open $path]
+    set counts [split [string trim [read $handle]] \n]
+    close $handle
+    return $counts
+}
+
+# fit at 1.8 V and 27 C with the corner's models, then the production search on the model
+proc model_trim_search {ring_params} {
+    global dir corner
+    set params [dict merge [fit_point trim [trim_point_header] 0.9] $ring_params]
+    set path [file join $dir trim.params]
+    model::write_params $path $params "fitted at 1.8 V, 27 C with the $corner models"
+    return [trim::search [list model_counts $path]]
+}
