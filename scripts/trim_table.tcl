@@ -50,8 +50,7 @@ set failed {}
 proc start {point} {
     global work
     set name [lindex $point 0]
-    set log [file join $work $name.txt]
-    return [list $name [open "|signoff sim [file join $work trim.toml] trim --corner $name --out [file join $work $name] > $log 2>@1" r]]
+    return [list $name [open "|signoff sim [file join $work trim.toml] trim --corner $name --out [file join $work $name] 2>@1" r]]
 }
 while {[llength $queue] || [llength $running]} {
     while {[llength $running] < $jobs && [llength $queue]} {
@@ -61,10 +60,11 @@ while {[llength $queue] || [llength $running]} {
     set job [lindex $running 0]
     set running [lrange $running 1 end]
     lassign $job name channel
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
+    set output [read $channel]
+    if {[catch {close $channel}]} {
         lappend failed $name
     }
+    spill [file join $work $name.txt] $output
 }
 
 # figures from each run's command log

@@ -110,14 +110,15 @@ The benches share one core deck, benches/core.cir (bias, chaos and multivibrator
 | stability | command | the replica loop opened at its amplifier output (ac, core), and the duty loop opened at its amplifier (a transient for its operating point and plant gain, then ac, bias and ring); prints the lower margin |
 | divergence | command | two core runs at code 7, one with x moved by about 1 mV at 5 us |
 | trim_span | command | 4 + 64 slow periods at codes 0, 7 and 15 |
-| jitter | command | a ring run, the trim search on transistors at 1.8 V and 27 C with the corner's models, then 4 + 64 slow periods at the corner at the chosen code |
+| jitter | command | a ring run, the production trim search on the model fitted at 1.8 V and 27 C with the corner's models, the chosen code on transistors at that point (for the drift), then 4 + 64 slow periods at the corner at the chosen code |
+| model | command | block runs and the model's fit at the trim point and at the corner, the trim search on the model, 100 blocks of 20,000 bits at the chosen code, and at tt the transistor core for 64 periods |
 | macro | deck | whole macro with the logic netlist, 50 MHz clock through 50 ohm, 15 us |
 | logic | command, no corners | a Verilator testbench of the RTL against its own model of the logic over 10,000 random slow periods, and an Icarus reset test of the mapped netlist and the RTL |
 | flow | command | the logic through OpenROAD's stock flow to the final route, timed on the slow and fast libraries with a 5% derate; fails unless fast joins the sampler's D pin alone |
 | sign | deck | the chaos block's sign stage, x swept with y and z held (run by hand, no row) |
 | mvib_alone, chaos_alone | deck | each drawn block alone on bench currents, in its own configuration of kind analog |
 
-The jitter bench's search is provisional: it stands in for the search on the model, which is not built yet. It measures code 7, predicts the code nearest 2.0 MHz from the law f proportional to 18 + code, and measures that code and its neighbour towards 2.0 MHz.
+The jitter and model benches each fit the model and run the production search (tcl/trim.tcl) inside their own run, so no bench reads a code that another wrote. `make trim` runs the same search for every set of models that the corners and crossings use and writes doc/trim_table.md.
 
 ## Layout
 
