@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
-.PHONY: all logic layout model layout-png test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
+.PHONY: all logic layout model layout-png datasheet-png test test-tcl signoff pending sim crossings chaos-band tools plot-tools clean
 
 all: logic layout
 
@@ -58,6 +58,10 @@ layout-png: layout
 	for block in $(DRAWN); do \
 		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$block/$$block.gds -rd png=doc/layout_$${block#sonchaos_}.png || exit 1; \
 	done
+
+# doc/datasheet_*.png from the last whole run, with the crossings when they were run
+datasheet-png: plot-tools
+	tclsh scripts/datasheet_plots.tcl build/signoff/sonchaos doc $(wildcard build/signoff/sonchaos_crossings)
 
 test-tcl: tools
 	tclsh tests/all.tcl
