@@ -1,0 +1,147 @@
+# Sonchaos entropy source
+
+Sonchaos is a SKY130 hard macro that delivers raw random bits at 2 Mbit/s to a processor's key-generation unit. A source-coupled multivibrator (slow) runs near 2 MHz, and the output pair of a third-order chaotic oscillator steers part of its timing current, so the slow period varies by many periods of a current-starved ring oscillator (fast) near 190 MHz. Each rising edge of slow samples fast in a kit flip-flop, and the sampled bit is handed to the 50 MHz clock domain as rnd with a one-cycle rnd_valid. A period counter measures slow in clk cycles, so the slow frequency can be trimmed to 2 MHz with the four trim pins.
+
+The bits are raw. The macro has no on-line health test and no conditioning.
+
+## Entropy
+
+ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. Device noise can only add jitter, but no figure for it is given because none was simulated. The chaos is judged by the divergence of two transistor runs after one of them is moved by about 1 mV, and in the run below the extracted core misses that row at tt and ss_cold (see Open items), so at those corners the simulated jitter is not shown to be chaotic.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| iref | input | 10 uA reference current into the macro |
+| clk | input | 50 MHz system clock |
+| rst_n | input | reset, asserted low asynchronously, released on clk |
+| trim0 to trim3 | input | slow frequency trim code (trim0 is the least significant bit) |
+| rnd | output | last sampled bit, in the clk domain, reset to 0 |
+| rnd_valid | output | high for one clk cycle for each new bit |
+| count_start | input | starts a period measurement, synchronous to clk, high for one or more cycles |
+| count0 to count10 | output | clk cycles over 16 slow periods, 2047 if slow stops |
+| count_done | output | the count is final, cleared by count_start |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| supply (VDD) | 1.62 | 1.80 | 1.98 | V |
+| temperature | -20 | 27 | 85 | C |
+| reference current (iref) | | 10 | | uA |
+| clock (clk) | | 50 | | MHz |
+
+The figures below are given at three corners. tt is the typical models at 1.80 V and 27 C, ss_cold the slow models with high resistors and capacitors at 1.62 V and -20 C, and ff_hot the fast models with low resistors and capacitors at 1.98 V and 85 C. Mismatch is run with 20 fixed seeds at ss_cold. Nine crossings of process, supply, temperature and passives are run by a second configuration (signoff/sonchaos_crossings.toml), whose figures are in doc/crossings.md.
+
+## Operation
+
+rst_n clears rnd, rnd_valid and the counter. A slow that is high when reset is released gives no bit, so the first bit follows the first rising edge of slow after the release. Each rising edge of slow reaches the capture logic at the third clk edge after it, which loads the sampled bit into rnd and asserts rnd_valid for one cycle. Bits therefore arrive at the slow rate with an irregular spacing, and the receiving logic must take rnd in the cycle in which rnd_valid is high.
+
+The chaotic oscillator and slow start without help after the supply ramp. Within 5 us the chaotic state swings at least 100 mV peak to peak and slow toggles rail to rail (Results).
+
+The trim code sets the multivibrator's sink current I0 = Iu (18 + code), with I0 = 5 uA at code 7, so each code step raises I0 by 3.1 to 5.6%. The code must be held while bits are taken.
+
+## Trim
+
+The trim code is chosen once for each die at 1.8 V and 27 C and is then held over supply and temperature. The production procedure (tcl/trim.tcl) runs as follows.
+
+1. Apply code 0 on trim0 to trim3.
+2. Assert count_start, wait for count_done and read count. Take 8 reads.
+3. Compute f = 16 x 50 MHz / mean count. A read of 2047 means that slow is below the counter's range or stopped, and the code is skipped.
+4. Repeat for codes 1 to 15, and keep the code whose f is nearest 2.0 MHz.
+
+A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verification the procedure runs on the real-number model (doc/model.md) at 1.8 V and 27 C with each corner's process models, and the chosen code is then held at the corner's supply and temperature. Until that search replaces it in every bench, the jitter bench chooses its code from a short search on the transistor core at the same point, and those codes stand in the first row of the results.
+
+| corner | code, transistor search (run A) | code, model search (run B) |
+|---|---|---|
+| tt | 6 | 4 |
+| ss_cold | 11 | |
+| ff_hot | 0 | |
+
+## Results
+
+The figures come from the runs below and will be replaced by those of the final whole run.
+
+| run | command | commit |
+|---|---|---|
+| A | `signoff run signoff/sonchaos.toml`, whole | fd86d6b |
+| B | `signoff sim signoff/sonchaos.toml model --corner tt` | 860011f |
+| C | `signoff run signoff/sonchaos_crossings.toml`, whole | fd86d6b |
+
+Run A was made before the period counter was connected (count held at 0) and before the model bench existed. Run B is the tt model run quoted in doc/model.md.
+
+The source column gives what was simulated. "extracted" means the chaos oscillator and the multivibrator from their extracted layouts with the bias and ring schematics, "schematic" the bias and ring schematics alone, and "model" the real-number model. Limits are the specification's, except those marked (own), which are the project's.
+
+| figure | tt | ss_cold | ff_hot | limit | source | run |
+|---|---|---|---|---|---|---|
+| slow mean frequency, trimmed (MHz) | 2.052 | 1.996 | 2.065 | 1.7 to 2.3 | extracted | A |
+| slow mean frequency at code 7 (MHz) | 2.213 | 1.677 | 2.988 | printed | extracted | A |
+| drift with the code held (%) | -0.11 | -0.41 | 0.10 | | extracted | A |
+| slow period sigma (ns) | 59.74 | 53.52 | 79.30 | | extracted | A |
+| slow period sigma (% of the period) | 12.26 | 10.68 | 16.38 | | extracted | A |
+| slow period sigma (fast periods) | 11.35 | 8.53 | 15.47 | at least 6 | extracted | A |
+| code 7 over code 0 frequency | 1.420 | 1.446 | 1.443 | 1.24 to 1.50 (own) | extracted | A |
+| code 15 over code 7 frequency | 1.347 | 1.359 | 1.313 | 1.20 to 1.45 (own) | extracted | A |
+| ring frequency (MHz) | 190.0 | 159.4 | 195.1 | 150 to 300 (own) | schematic | A |
+| fast to slow frequency ratio | 92.6 | 79.9 | 94.5 | at least 50, stretch 75 at tt | extracted | A |
+| ring duty at the sampler D pin (%) | 50.102 | 50.082 | 50.119 | 49 to 51 | schematic | A |
+| ring duty over 20 seeds (%) | | 49.807 to 50.402 | | 49 to 51 | schematic | A |
+| chaotic state peak to peak, 4 to 5 us (mV) | 335.8 | 269.9 | 428.4 | at least 100 | extracted | A |
+| chaotic state peak to peak over 20 seeds (mV) | | 122.5 to 329.3 | | at least 100 | extracted | A |
+| rail-to-rail slow edges, 3 to 5 us | 9 | 7 | 12 | at least 2 | extracted | A |
+| rail-to-rail slow edges over 20 seeds | | 5 to 9 | | at least 2 | extracted | A |
+| x divergence after a 1 mV move (mV) | 19.6 | 48.6 | 427.4 | at least 100 (own) | extracted | A |
+| x divergence over 20 seeds (mV) | | 4.1 to 298.5 | | at least 100 (own) | extracted | A |
+| lowest loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 | extracted | A |
+| minority bits, whole macro (bits sampled) | 8 (22) | 7 (16) | 13 (29) | at least 3 | extracted | A |
+| supply current, whole macro (uA) | 277.0 | 241.0 | 348.3 | at most 500 at tt | extracted | A |
+| poker statistic, largest of 20 blocks | 28.17 | | | at most 57 | model | B |
+| poker statistic, smallest of 20 blocks | 7.33 | | | at least 1.03 | model | B |
+| poker statistic, largest of 100 blocks | 37.57 | | | stretch 46 | model | B |
+| ones in a block, 20 blocks | 9887 to 10179 | | | printed | model | B |
+| blocks passing the runs test, of 20 | 20 | | | printed | model | B |
+| longest run, 20 blocks | 18 | | | printed | model | B |
+| slow mean frequency at the chosen code (MHz) | 1.9483 | | | | model | B |
+| slow period sigma, 20,000 periods (ns) | 79.06 | | | | model | B |
+| model sigma against the transistor core (%) | 24.09 | | | at most 20 | model, extracted | B |
+
+The loop phase margin is the lower of the multivibrator's replica loop and the ring's duty loop, which is simulated on the schematics. The model sigma is compared with 64 periods of the transistor core at the model's code (63.71 ns at 1.8690 MHz). At the nine crossings of run C the ring duty lay from 50.001 to 50.163%.
+
+## Open items
+
+The rows and parts below stand in signoff/pending, so no release is cut yet.
+
+| item | state |
+|---|---|
+| chaos_divergence | 19.6 mV at tt and 48.6 mV at ss_cold against at least 100 with the extracted chaos oscillator. The schematic gives 294.1, 206.8 and 376.0 mV at the three corners, and the three attempts are recorded in doc/notes/chaos-divergence-extracted.md. |
+| chaos_divergence_mismatch | 8 of 20 ss_cold seeds from 4.1 to 58.2 mV, the other 12 from 145.8 to 298.5 mV |
+| model_agreement | 24.09% at tt against at most 20. The transistor core's chaos is entrained by the multivibrator, which the model does not reproduce. |
+| trim | the search on the model in every bench, and a committed trim table keyed by each corner's models |
+| datasheet | this document, until it carries the figures of the final whole run |
+| fault_circuit_model | a planted circuit fault that moves a figure of the model |
+| area | chaos oscillator 46,356 um2 and multivibrator 19,921 um2 drawn, 0.066 mm2 against the plan's 0.05 mm2 |
+
+## Plots
+
+`make datasheet-png` draws the plots below from build/signoff/sonchaos, and from build/signoff/sonchaos_crossings when that run exists (scripts/datasheet_plots.tcl). The pictures here were drawn from run A with the model files of run B beside it and the crossings of run C.
+
+![slow frequency against trim code](datasheet_trim.png)
+
+The model's slow frequency rises from 1.55 MHz at code 0 to 3.11 MHz at code 15 at its tt trim point, and the search keeps code 4 (1.975 MHz). The final run adds ss_cold and ff_hot.
+
+![slow period histogram](datasheet_periods.png)
+
+The 64 slow periods of the extracted core at tt and code 6 lie from 361 to 602 ns. The model's 20,000 periods at code 4 are spread over 370 to 650 ns with three peaks, wider than the core's (see the model_agreement item).
+
+![chaotic attractor](datasheet_attractor.png)
+
+The chaotic states x and z of the whole macro at tt after 5 us show the double scroll of the jerk oscillator.
+
+![ring duty](datasheet_duty.png)
+
+The ring duty at the three corners, over the 20 ss_cold seeds and at the nine crossings stays within 49.8 to 50.4%, well inside the 49 to 51% limits.
+
+![poker statistic](datasheet_poker.png)
+
+The poker statistic of every 20,000-bit block of the model at tt stays from 4.1 to 37.6, inside 1.03 and 57 and below the stretch line of 46. The bench judges the first 20 blocks against the limits and all 100 against the stretch line.
