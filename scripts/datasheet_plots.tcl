@@ -217,7 +217,11 @@ foreach corner $corners {
         lassign $row name where value
         if {$name eq "ring_duty" && $where eq $corner} {
             lappend duty_lines "$position $value"
+            set found $corner
         }
+    }
+    if {![info exists found] || $found ne $corner} {
+        fail "no ring_duty row at $corner in $values"
     }
     lappend duty_tics "\"$corner\" $position"
 }
@@ -230,6 +234,9 @@ foreach row [value_rows $values] {
         lappend duty_lines "[expr {$position - 0.3 + 0.6 * ($sample - 1) / 19.0}] $value"
         incr seeds
     }
+}
+if {$seeds == 0} {
+    fail "no ring_duty_mismatch row in $values"
 }
 lappend duty_tics "\"ss_cold seeds\" $position"
 lappend duty_lines "" ""
@@ -244,9 +251,6 @@ if {$crossings ne ""} {
             lappend duty_tics "\"$where\" $position"
         }
     }
-}
-if {[llength $duty_lines] == 4} {
-    fail "no ring_duty row in $values"
 }
 set duty_data [write_data duty.dat $duty_lines]
 set duty_keys [list "corners" "ss_cold, $seeds seeds"]
@@ -382,6 +386,7 @@ set xrange [0:101]
 set xtics 10 norotate font ",9"
 unset rmargin
 set yrange [0:62<*]
+set arrow 1 from 20.5, graph 0 to 20.5, graph 1 nohead dt 3 lc rgb "#555555"
 set key top left
 plot @POKER_PLOTS@
 
