@@ -48,7 +48,7 @@ foreach file $inputs {
     }
 }
 
-# model corners in the usual order; a whole run has all three
+# model corners in the usual order, as many as the run holds
 set model_corners {}
 foreach corner $corners {
     if {[file isdirectory [file join $spec model $corner]]} {
@@ -151,7 +151,7 @@ foreach corner $model_corners {
 set trim_data [write_data trim.dat $trim_lines]
 set chosen_data [write_data chosen.dat $chosen_lines]
 
-# slow periods at tt: the jitter bench's 64 after its 4 skipped, from rising edges at VDD/2 after 5 us
+# slow periods at tt as the jitter bench takes them, 64 after the first 4 past 5 us
 if {[catch {
     set table [measure::read_table $trimmed]
     set rises {}
