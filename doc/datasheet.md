@@ -6,7 +6,7 @@ The bits are raw. The macro has no on-line health test and no conditioning.
 
 ## Entropy
 
-ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. Device noise can only add jitter, but no figure for it is given because none was simulated. The chaos is judged by the divergence of two transistor runs after one of them is moved by about 1 mV, and in the run below the extracted core misses that row at tt and ss_cold (see Open items), so at those corners the simulated jitter is not shown to be chaotic.
+ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. No device-noise figure is given, because none was simulated. The chaos is judged by the divergence of two transistor runs after one of them is moved by about 1 mV, and in the run below the extracted core misses that row at tt and ss_cold (see Open items), so at those corners the simulated jitter is not shown to be chaotic.
 
 ## Ports
 
@@ -38,9 +38,9 @@ The figures below are given at three corners. tt is the typical models at 1.80 V
 
 rst_n clears rnd, rnd_valid and the counter. A slow that is high when reset is released gives no bit, so the first bit follows the first rising edge of slow after the release. Each rising edge of slow reaches the capture logic at the third clk edge after it, which loads the sampled bit into rnd and asserts rnd_valid for one cycle. Bits therefore arrive at the slow rate with an irregular spacing, and the receiving logic must take rnd in the cycle in which rnd_valid is high.
 
-The chaotic oscillator and slow start without help after the supply ramp. Within 5 us the chaotic state swings at least 100 mV peak to peak and slow toggles rail to rail (Results).
+The chaotic oscillator and slow start by themselves after the supply ramp. Within 5 us the chaotic state swings at least 100 mV peak to peak and slow toggles rail to rail (Results).
 
-The trim code sets the multivibrator's sink current I0 = Iu (18 + code), with I0 = 5 uA at code 7, so each code step raises I0 by 3.1 to 5.6%. The code must be held while bits are taken.
+The trim code sets the multivibrator's sink current I0 = Iu (18 + code), with I0 = 5 uA at code 7, so each code step raises I0 by 3.1 to 5.6%. Every bench holds the code constant, so no figure covers a code change while bits are taken.
 
 ## Trim
 
@@ -51,7 +51,7 @@ The trim code is chosen once for each die at 1.8 V and 27 C and is then held ove
 3. Compute f = 16 x 50 MHz / mean count. A read of 2047 means that slow is below the counter's range or stopped, and the code is skipped.
 4. Repeat for codes 1 to 15, and keep the code whose f is nearest 2.0 MHz.
 
-A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verification the procedure runs on the real-number model (doc/model.md) at 1.8 V and 27 C with each corner's process models, and the chosen code is then held at the corner's supply and temperature. Until that search replaces it in every bench, the jitter bench chooses its code from a short search on the transistor core at the same point, and those codes stand in the first row of the results.
+A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verification the procedure runs on the real-number model (doc/model.md) at 1.8 V and 27 C with each corner's process models, and the chosen code is then held at the corner's supply and temperature. Until that search replaces it in every bench, the jitter bench chooses its code from a short search on the transistor core at the same point, and its codes are given below beside those of the model.
 
 | corner | code, transistor search (run A) | code, model search (run B) |
 |---|---|---|
