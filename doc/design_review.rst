@@ -31,12 +31,12 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - A 4-bit trim spanning 0.70 to 1.35 of the typical frequency cannot keep its steps under 5%, and one 16-period count scatters by about 2.5%.
      - medium
      - I0 = Iu (20 + code), 0.74 to 1.30 of tt, steps of 2.9 to 5%. The search averages 8 counter reads a code.
-     - `make trim` and its model test (not built yet)
+     - the production search (tcl/trim.tcl, tests/trim.test) averages 8 modelled counter reads a code; `make trim` writes doc/trim_table.md with f at all 16 codes for each set of models; tests/model_search.test runs the search from 10 chaos start states and the code moves by one step at most
    * - R5
      - A trim table keyed by the FET process alone gives a die with its passives at the other corner a code 27% off, and the held-code drift over supply and temperature was never tested.
      - medium
      - The table is keyed by each corner's models (process, res, cap), crossings included. The search runs at 1.8 V and 27 C with those models, and the code is then held.
-     - jitter bench at ss_cold and ff_hot with held codes; crossing runs (the committed table is not built yet, so the codes are provisional)
+     - the jitter bench fits the model at 1.8 V and 27 C with the corner's models, searches on it, prints the drift of the held code on transistors (drift_pct) and confirms the code at the corner (slow_freq); `make trim` covers the crossings' models; crossing runs
    * - R6
      - Small starving devices give a ring duty sigma of about 0.6% over mismatch at ss_cold, so few 20-seed draws keep every seed within 49 to 51%.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - 100 blocks of 20,000 bits are 2e6 slow periods; an interpreted model takes 12 to 60 minutes a corner.
      - medium
      - The model is compiled with Verilator, and the binding 20-block figures come from the first 20 of the 100 blocks.
-     - one model run at tt with its CPU time (not built yet)
+     - model bench at every corner; one run at tt took 140.7 CPU seconds in the model and 371.6 in all (doc/notes/model-run-time.md)
    * - R9
      - A reset released while slow is high gives a false rising edge two clk cycles later, capturing raw before any sample.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - No figure tells chaos from a periodic state. The nonlinear slope is a transistor gm, which moves with temperature far more than the resistors, so a corner can settle on a period-two cycle whose alternating periods still pass the sigma, start-up and poker rows.
      - high
      - A row of the project's own, chaos_divergence, runs the core twice and moves x by about 1 mV in one run. A chaotic state grows the difference to the attractor's size within 2 us, a periodic one keeps it near 1 mV. The model must fit every coefficient of its equation, the nonlinearity included, from the block runs at each corner. The first circuit's schematic gave 775, 507 and 1.8 mV at tt, ss_cold and ff_hot, so its ff_hot state was periodic. The last whole run, with the chaos oscillator and the multivibrator extracted, gives 19.6, 48.6 and 427.4 mV, and 8 of 20 ss_cold seeds under 100 mV, so the drawn core is near-periodic at tt and ss_cold and both divergence rows are on the pending list (doc/notes/chaos-divergence-extracted.md).
-     - divergence bench at every corner (chaos_divergence); the model fit (not built yet)
+     - divergence bench at every corner (chaos_divergence); the model bench fits every coefficient of the chaos equation, the sign stage's shape and delay included, from the block runs at its corner (doc/model.md)
    * - C2
      - Fully steered chaos switches the capacitor current between I0 and 3 I0 with opposite signs in the two half periods, so the multivibrator might lock to a chaos tone, and the untrimmed chaos frequency would then set the slow frequency at every code.
      - high
