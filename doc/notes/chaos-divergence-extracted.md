@@ -42,6 +42,19 @@ A study copy of the divergence bench ran both core runs to 12 us after the kick 
 
 The difference grows to the attractor's size one microsecond after the row's window closes and stays there, so the extracted core is chaotic at both corners and not periodic. It diverges too slowly for the row, which asks the kick to grow a hundredfold within 3 us (an e-folding time of 0.65 us at most), where the core needs 3 to 4 us to grow it two- to three-hundredfold at tt.
 
+## Smaller state capacitors
+
+A faster chaos grows a kick sooner in time, so three study copies drew every x, y and z state capacitor unit smaller at the same unit counts (a stays 4/13), each laid out and extracted, through the divergence bench (scratch copies, not in the design):
+
+| state capacitor unit | tt | ss_cold | 20 seeds (where run) |
+|---|---|---|---|
+| 6 x 6 um, kept | 19.6 | 48.6 | ss_cold: 8 under 100 |
+| 5 x 5 um | 156.2 | 20.9 | ss_cold: 3.6 to 320.6, 3 under 100; tt: 0.5 to 400.3, 5 under 100 |
+| 4 x 4 um | 51.5 | 133.4 | |
+| 3 x 3 um | 0.9 | 0.4 | |
+
+The jitter bench at tt with the 5 x 5 um unit gave a slow period sigma of 15.66% of the period (15.04 fast periods, code 5), against 12.26% with the kept unit, so a faster chaos also deepens the jitter. The divergence figure still moves from pass to fail between neighbouring sizes and corners, and the 3 x 3 um unit, where the tracks are a large part of each state capacitance, settles into a cycle. None of these holds both corners and the seeds, and the design keeps the 6 x 6 um unit.
+
 ## Cause and fix
 
-The cause is not established. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The next step is a band sweep (`make chaos-band`) of the extracted block, with the folded output, to find how far its main parameter sits from the band's edges at ss_cold, and then a core whose band is wider than the mismatch moves it. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
+The cause is not established, though the longer window shows a chaotic core that diverges too slowly for the row's window rather than a periodic one. The chaos oscillator's wiring (2.03 pF across its resistor chains) loads the integrators, and the output pair's gate-drain capacitance and the ia and ib tracks carry the multivibrator's edges on a and b back into x once per half period. Either can pull the attractor into a periodic window, and a periodic kick at the slow frequency favours one. The next step is a band sweep (`make chaos-band`) of the extracted block, with the folded output, to find how far its main parameter sits from the band's edges at ss_cold, and then a core whose band is wider than the mismatch moves it. chaos_divergence and chaos_divergence_mismatch are on the pending list with these figures.
