@@ -65,8 +65,7 @@ proc mvib_run {name header i0 level} {
         "isinka a 0 10u" "isinka a 0 [expr {2 * $i0}]" \
         "isinkb b 0 10u" "isinkb b 0 [expr {2 * $i0}]" \
         "isinkrep irep 0 5u" "isinkrep irep 0 $i0" \
-        "save v(slow)" "save v(slow) v(a) v(b)" \
-        "mvib_alone.dat v(slow)" "$name.dat v(slow) v(a) v(b)" \
+        "mvib_alone.dat" "$name.dat" \
         "tran 2n 12u uic" "tran 2n 20u uic"] $body]
     run_deck $name $body $header
     set table [measure::read_table [file join $dir $name.dat]]
@@ -80,86 +79,6 @@ proc mvib_run {name header i0 level} {
         fail "the $name run has [llength $rises] rising slow edges from 4 to 20 us, 11 needed"
     }
     return [measure::mean [measure::differences [lrange $rises 0 10]]]
-}
-
-# on level and swing of a and b in a multivibrator run, from 4 us
-proc mvib_levels {name level} {
-    global dir
-    set table [measure::read_table [file join $dir $name.dat]]
-    set keep {}
-    set index 0
-    foreach t [measure::column $table time] {
-        if {$t >= 4e-6} {
-            lappend keep $index
-        }
-        incr index
-    }
-    set first [lindex $keep 0]
-    set columns {}
-    foreach vector {v(slow) v(a) v(b)} {
-        lappend columns [lrange [measure::column $table $vector] $first end]
-    }
-    return [model::fit_levels {*}$columns $level]
-}
-
-# chaos on bench currents with a and b driven through 1 kohm by the multivibrator's waveform:
-# the ramping side falls from on + swing to on - swing in half a period, the other sits at on
-proc chaos_drive_run {name header ima on swing period} {
-    global dir
-    set half [expr {$period / 2}]
-    set edge 5e-9
-    set start 1.5e-6
-    set stop 8e-6
-    set top [expr {$on + $swing}]
-    set low [expr {$on - $swing}]
-    set points(a) [list 0 $on $start $on]
-    set points(b) [list 0 $on $start $on]
-    for {set t $start} {$t < $stop} {set t [expr {$t + $period}]} {
-        lappend points(a) [expr {$t + $edge}] $top [expr {$t + $half}] $low [expr {$t + $half + $edge}] $on [expr {$t + $period}] $on
-        lappend points(b) [expr {$t + $edge}] $on [expr {$t + $half}] $on [expr {$t + $half + $edge}] $top [expr {$t + $period}] $low
-    }
-    set states {v(xdut.x) v(xdut.xb) v(a) v(b) v(nodea) v(nodeb)}
-    run_deck $name [join [list \
-        "vramp ramp 0 pwl(0 0 1u {vdd})" \
-        "rsupply ramp vdd 1" \
-        "ichaos vdd ich 10u" \
-        "isink ima 0 $ima" \
-        "vnodea nodea 0 pwl([lmap value $points(a) {format %.6g $value}])" \
-        "vnodeb nodeb 0 pwl([lmap value $points(b) {format %.6g $value}])" \
-        "rnodea nodea a 1k" \
-        "rnodeb nodeb b 1k" \
-        "xdut vdd 0 ich ima a b sonchaos_chaos" \
-        ".control" \
-        "save $states" \
-        "tran 0.5n $stop 0 0.5n uic" \
-        "linearize $states" \
-        "let x = v(xdut.x) - v(xdut.xb)" \
-        "let ia = (v(nodea) - v(a)) / 1k" \
-        "let ib = (v(nodeb) - v(b)) / 1k" \
-        "let va = v(a)" \
-        "let vb = v(b)" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata $name.dat x ia ib va vb" \
-        ".endc"] \n] $header
-    set table [measure::read_table [file join $dir $name.dat]]
-    set keep {}
-    set index 0
-    foreach t [measure::column $table time] {
-        if {$t >= $start + $period} {
-            lappend keep $index
-        }
-        incr index
-    }
-    if {[llength $keep] < 1000} {
-        fail "the $name run holds [llength $keep] points after the first driven period"
-    }
-    set first [lindex $keep 0]
-    set result {}
-    foreach vector {x ia ib va vb} {
-        dict set result $vector [lrange [measure::column $table $vector] $first end]
-    }
-    return $result
 }
 
 # bias block alone at every code, i0a into 0.7 V and ima into 0.55 V (the working levels of a and of the output pair's tail)
@@ -244,20 +163,5 @@ proc fit_point {prefix header level} {
     set params [dict merge $params [model::fit_timing \
         [expr {2 * $low}] [mvib_run ${prefix}_mvib_low $header $low $level] \
         [expr {2 * $high}] [mvib_run ${prefix}_mvib_high $header $high $level]]]
-    foreach end {low high} {
-        set levels [mvib_levels ${prefix}_mvib_$end $level]
-        dict set params mvib_on_$end [dict get $levels on]
-        dict set params mvib_swing_$end [dict get $levels swing]
-    }
-
-    # drains driven at the levels and period of code 7
-    set share [expr {7.0 / 15}]
-    set on [expr {(1 - $share) * [dict get $params mvib_on_low] + $share * [dict get $params mvib_on_high]}]
-    set swing [expr {(1 - $share) * [dict get $params mvib_swing_low] + $share * [dict get $params mvib_swing_high]}]
-    set current [expr {2 * [lindex $i0 7]}]
-    set period [expr {2 * [dict get $params mvib_charge] / $current + 2 * [dict get $params mvib_delay]}]
-    set drive [chaos_drive_run ${prefix}_drain $header [lindex $ima 7] $on $swing $period]
-    set params [dict merge $params [model::fit_drain \
-        [dict get $drive x] [dict get $drive ia] [dict get $drive ib] [dict get $drive va] [dict get $drive vb] $params]]
     return $params
 }

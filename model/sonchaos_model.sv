@@ -16,9 +16,6 @@ module sonchaos_model;
     real steer_gain, steer_width, steer_bias, steer_tail;
     real steer_scale;
     real mvib_charge, mvib_delay;
-    real mvib_on_low, mvib_swing_low, mvib_on_high, mvib_swing_high;
-    real drain_slope, drain_triode, drain_knee;
-    real node_on, node_swing;
     real ring_freq, ring_duty;
 
     // chaos state and the history of x for the sign stage's delay
@@ -45,18 +42,6 @@ module sonchaos_model;
         real share;
         share = steer_gain * $tanh(value / (steer_width * steer_scale)) + steer_bias;
         return share > 1.0 ? 1.0 : (share < -1.0 ? -1.0 : share);
-    endfunction
-
-    // share of the tail moved by the pair's drains, most near the lows of a and b where the pair leaves saturation
-    function automatic real drain_share(input real va, input real vb);
-        return drain_slope * (va - vb) - drain_triode * ($exp(-va / drain_knee) - $exp(-vb / drain_knee));
-    endfunction
-
-    // current into a for a steered share and the node voltages
-    function automatic real pair_current(input real tail, input real value, input real va, input real vb);
-        real current;
-        current = tail * (0.5 * (1.0 + steering(value)) + drain_share(va, vb));
-        return current > tail ? tail : (current < 0.0 ? 0.0 : current);
     endfunction
 
     // x at a time `back` before the newest history point, linearly interpolated
@@ -127,9 +112,7 @@ module sonchaos_model;
                   "chaos_kzx", "chaos_kzy", "chaos_kzz", "chaos_ks", "chaos_sat_width",
                   "sign_offset", "sign_width", "sign_delay",
                   "steer_gain", "steer_width", "steer_bias", "steer_tail",
-                  "mvib_charge", "mvib_delay",
-                  "mvib_on_low", "mvib_swing_low", "mvib_on_high", "mvib_swing_high",
-                  "drain_slope", "drain_triode", "drain_knee", "ring_freq", "ring_duty"};
+                  "mvib_charge", "mvib_delay", "ring_freq", "ring_duty"};
         handle = $fopen(path, "r");
         if (handle == 0) begin
             $display("sonchaos_model: cannot open the parameter file %s", path);
@@ -178,13 +161,6 @@ module sonchaos_model;
         steer_tail = take("steer_tail");
         mvib_charge = take("mvib_charge");
         mvib_delay = take("mvib_delay");
-        mvib_on_low = take("mvib_on_low");
-        mvib_swing_low = take("mvib_swing_low");
-        mvib_on_high = take("mvib_on_high");
-        mvib_swing_high = take("mvib_swing_high");
-        drain_slope = take("drain_slope");
-        drain_triode = take("drain_triode");
-        drain_knee = take("drain_knee");
         ring_freq = take("ring_freq");
         ring_duty = take("ring_duty");
     endtask
@@ -210,7 +186,6 @@ module sonchaos_model;
         int bits_file, periods_file, counts_file;
         int bits_done, periods_done, counts_done, block_fill;
         real i0, tail, ia, ib, ia_next, ib_next, current;
-        real va, vb, ramp;
         real time_now, remaining, charge, wait_left, need, since_rise;
         real fast_phase, clock_phase, edge_phase;
         longint clock_edges, edge_cycle, first_cycle;
@@ -254,8 +229,8 @@ module sonchaos_model;
             $display("sonchaos_model: the sign delay %g s is outside one step to the history length", lag);
             $fatal(1);
         end
-        if (chaos_sat_width < 0 || steer_tail <= 0 || drain_knee <= 0 || mvib_swing_low <= 0 || mvib_swing_high <= 0 || mvib_charge <= 0 || ring_freq <= 0 || ring_duty <= 0 || ring_duty >= 1) begin
-            $display("sonchaos_model: chaos_sat_width must not be negative, steer_tail, drain_knee, the swings, mvib_charge and ring_freq positive, ring_duty within 0 to 1");
+        if (chaos_sat_width < 0 || steer_tail <= 0 || mvib_charge <= 0 || ring_freq <= 0 || ring_duty <= 0 || ring_duty >= 1) begin
+            $display("sonchaos_model: chaos_sat_width must not be negative, steer_tail, mvib_charge and ring_freq positive, ring_duty within 0 to 1");
             $fatal(1);
         end
 
@@ -263,10 +238,6 @@ module sonchaos_model;
         i0 = bias_unit * (bias_offset + code);
         tail = tail_ratio * i0;
         steer_scale = $sqrt(tail / steer_tail);
-
-        // node levels at the code, between the multivibrator runs at codes 0 and 15
-        node_on = mvib_on_low + (mvib_on_high - mvib_on_low) * code / 15.0;
-        node_swing = mvib_swing_low + (mvib_swing_high - mvib_swing_low) * code / 15.0;
 
         // start state from the start number, a fixed generator
         seed = 32'd12345 + 32'd2654435761 * start;
@@ -299,19 +270,12 @@ module sonchaos_model;
         block_fill = 0;
         edges_in_read = -1;
         first_cycle = 0;
-        va = node_on;
-        vb = node_on - node_swing;
-        ia = pair_current(tail, x, va, vb);
+        ia = 0.5 * tail * (1.0 + steering(x));
         ib = tail - ia;
 
         while (bits_done < bits_wanted || periods_done < periods_wanted || counts_done < counts_wanted) begin
             chaos_step();
-
-            // the discharging side ramps from on + swing to on - swing as its charge nears the threshold
-            ramp = node_on + node_swing * (1.0 - 2.0 * charge / threshold(slow ? i0 + ia : i0 + ib));
-            va = slow ? ramp : node_on;
-            vb = slow ? node_on : ramp;
-            ia_next = pair_current(tail, x, va, vb);
+            ia_next = 0.5 * tail * (1.0 + steering(x));
             ib_next = tail - ia_next;
 
             // the capacitor carries I0 and the chaos current of the discharging side, a while slow is high

@@ -7,8 +7,6 @@ namespace eval model {
         sign_offset sign_width sign_delay
         steer_gain steer_width steer_bias steer_tail
         mvib_charge mvib_delay
-        mvib_on_low mvib_swing_low mvib_on_high mvib_swing_high
-        drain_slope drain_triode drain_knee
         ring_freq ring_duty
     }
 }
@@ -356,77 +354,6 @@ proc model::fit_steering {x ia ib} {
 proc model::steering_residual {x g ones width} {
     set columns [list [sign_shape $x 0 $width] $ones]
     return [residual $columns [least_squares $columns $g] $g]
-}
-
-# node levels of the multivibrator alone: a side sits at its on level while the other ramps,
-# and ramps from on + swing down to on - swing while slow is high (b while slow is low)
-proc model::fit_levels {slow va vb level} {
-    numbers "the multivibrator slow" $slow 20
-    numbers "the node a" $va 20
-    numbers "the node b" $vb 20
-    if {[llength $va] != [llength $slow] || [llength $vb] != [llength $slow]} {
-        error "model: the multivibrator slow and nodes differ in length"
-    }
-    set on {}
-    foreach s $slow a $va b $vb {
-        lappend on [expr {$s > $level ? $b : $a}]
-    }
-    set highs 0
-    foreach s $slow {
-        if {$s > $level} {
-            incr highs
-        }
-    }
-    if {$highs == 0 || $highs == [llength $slow]} {
-        error "model: slow does not switch in the multivibrator run"
-    }
-    set swing [expr {([tcl::mathfunc::max {*}$va] - [tcl::mathfunc::min {*}$va] + [tcl::mathfunc::max {*}$vb] - [tcl::mathfunc::min {*}$vb]) / 4.0}]
-    if {$swing <= 0} {
-        error "model: the multivibrator nodes do not swing"
-    }
-    return [dict create on [expr {[tcl::mathop::+ {*}$on] / [llength $on]}] swing $swing]
-}
-
-# output pair's drains: the share of the tail moves with a and b, most near their lows where the pair leaves saturation
-#   ia = tail ((1 + g) / 2 + slope (va - vb) - triode (exp(-va / knee) - exp(-vb / knee)))
-proc model::fit_drain {x ia ib va vb steering} {
-    foreach name {x ia ib va vb} {
-        numbers "the drain $name" [set $name] 20
-    }
-    foreach name {ia ib va vb} {
-        if {[llength [set $name]] != [llength $x]} {
-            error "model: the drain run's $name and x differ in length"
-        }
-    }
-    foreach key {steer_gain steer_width steer_bias steer_tail} {
-        if {![dict exists $steering $key]} {
-            error "model: the steering lacks $key"
-        }
-    }
-    if {[tcl::mathfunc::max {*}$va] - [tcl::mathfunc::min {*}$va] < 0.05} {
-        error "model: the node a moves by less than 50 mV in the drain run"
-    }
-    set tail [expr {([tcl::mathop::+ {*}$ia] + [tcl::mathop::+ {*}$ib]) / [llength $ia]}]
-    set width [expr {[dict get $steering steer_width] * sqrt($tail / [dict get $steering steer_tail])}]
-    set rest {}
-    foreach value $x a $ia {
-        set g [expr {[dict get $steering steer_gain] * tanh($value / $width) + [dict get $steering steer_bias]}]
-        set g [expr {max(-1.0, min(1.0, $g))}]
-        lappend rest [expr {$a / $tail - (1 + $g) / 2}]
-    }
-    set difference [lmap a $va b $vb {expr {$a - $b}}]
-    set knee [golden [list model::drain_residual $difference $va $vb $rest] 0.01 1.0]
-    lassign [least_squares [list $difference [drain_shape $va $vb $knee]] $rest] slope triode
-    return [dict create drain_slope $slope drain_triode [expr {-$triode}] drain_knee $knee]
-}
-
-proc model::drain_shape {va vb knee} {
-    return [lmap a $va b $vb {expr {exp(-$a / $knee) - exp(-$b / $knee)}}]
-}
-
-proc model::drain_residual {difference va vb rest knee} {
-    set columns [list $difference [drain_shape $va $vb $knee]]
-    return [residual $columns [least_squares $columns $rest] $rest]
 }
 
 # multivibrator period at two capacitor currents: T = 2 Q / I + 2 td

@@ -162,75 +162,6 @@ test fit-bias-garbled {a current that is not a number is refused} -body {
     model::fit_bias {0 1 2} {1e-6 x 2e-6} {2e-6 3e-6 4e-6}
 } -returnCodes error -match glob -result {*not a number*}
 
-test fit-levels-recovers {on level and swing of a and b from a synthetic multivibrator run} -body {
-    set slow {}
-    set va {}
-    set vb {}
-    for {set n 0} {$n < 400} {incr n} {
-        set phase [expr {($n % 100) / 100.0}]
-        if {$phase < 0.5} {
-            lappend slow 1.8
-            lappend va [expr {1.0 + 0.28 * (1 - 4 * $phase)}]
-            lappend vb 1.0
-        } else {
-            lappend slow 0.0
-            lappend va 1.0
-            lappend vb [expr {1.0 + 0.28 * (1 - 4 * ($phase - 0.5))}]
-        }
-    }
-    set fit [model::fit_levels $slow $va $vb 0.9]
-    list [near [dict get $fit on] 1.0 1e-9] [near [dict get $fit swing] 0.28 0.02]
-} -result {1 1}
-
-test fit-levels-stuck {a multivibrator run whose slow never switches is refused} -body {
-    model::fit_levels [lrepeat 50 1.8] [lrepeat 50 1.0] [lrepeat 50 0.8] 0.9
-} -returnCodes error -match glob -result {*does not switch*}
-
-# output pair whose share of the tail falls near the lows of its drains
-proc drain_case {slope triode knee} {
-    set steering [dict create steer_gain 1.2 steer_width 0.2 steer_bias 0.0 steer_tail 1e-5]
-    set x {}
-    set ia {}
-    set ib {}
-    set va {}
-    set vb {}
-    for {set n 0} {$n < 600} {incr n} {
-        set value [expr {0.15 * sin($n / 7.0)}]
-        set phase [expr {($n % 100) / 100.0}]
-        if {$phase < 0.5} {
-            set a [expr {1.0 + 0.28 * (1 - 4 * $phase)}]
-            set b 1.0
-        } else {
-            set a 1.0
-            set b [expr {1.0 + 0.28 * (1 - 4 * ($phase - 0.5))}]
-        }
-        set g [expr {1.2 * tanh($value / 0.2)}]
-        set share [expr {(1 + $g) / 2 + $slope * ($a - $b) - $triode * (exp(-$a / $knee) - exp(-$b / $knee))}]
-        lappend x $value
-        lappend va $a
-        lappend vb $b
-        lappend ia [expr {1e-5 * $share}]
-        lappend ib [expr {1e-5 * (1 - $share)}]
-    }
-    return [list $x $ia $ib $va $vb $steering]
-}
-
-test fit-drain-recovers {the drain coefficients of the output pair come back from a synthetic run} -body {
-    set fit [model::fit_drain {*}[drain_case 0.03 90.0 0.083]]
-    list [near [dict get $fit drain_slope] 0.03 0.02] [near [dict get $fit drain_triode] 90.0 0.05] [near [dict get $fit drain_knee] 0.083 0.02]
-} -result {1 1 1}
-
-test fit-drain-garbled {a drain run with a field that is not a number is refused} -body {
-    lassign [drain_case 0.03 90.0 0.083] x ia ib va vb steering
-    lset va 10 -
-    model::fit_drain $x $ia $ib $va $vb $steering
-} -returnCodes error -match glob -result {*not a number*}
-
-test fit-drain-still {a drain run whose nodes stand still is refused} -body {
-    lassign [drain_case 0.03 90.0 0.083] x ia ib va vb steering
-    model::fit_drain $x $ia $ib [lrepeat [llength $x] 1.0] [lrepeat [llength $x] 1.0] $steering
-} -returnCodes error -match glob -result {*less than 50 mV*}
-
 test params-missing {a parameter file without every coefficient is refused} -setup {
     set path [makeFile "bias_unit = 2e-7\n" missing.params]
 } -body {

@@ -16,16 +16,14 @@ The sign term reads x a delay d ago, because the gain stage and the steered pair
 The output pair steers its tail ima into a and b.
 
     g = clamp(gs tanh(x / (wg sqrt(ima / ima_fit))) + gb, -1, 1)
-    ia = clamp(ima ((1 + g) / 2 + kd (va - vb) - kt (exp(-va / vk) - exp(-vb / vk))), 0, ima),  ib = ima - ia
+    ia = ima (1 + g) / 2,  ib = ima - ia
     I0 = Iu (n + code),  ima = r I0
-
-The drain terms carry the output pair's dependence on the voltages of a and b. Its share falls as a drain nears its low, where the pair's drain sits about 0.17 V above its tail and the device leaves saturation. In the multivibrator the discharging side ramps from von + vsw down to von - vsw as its charge goes from zero to the switching charge, and the other side sits at von. The levels von and vsw are interpolated linearly in the code between the runs at codes 0 and 15.
 
 While slow is high the capacitor carries I0 + ia, and while it is low I0 + ib. When the charge since the last switch reaches Q, the model waits td and switches. A negative fitted td lowers the switching charge by |td| times the present current instead (see Negative multivibrator delay). A steady current I then gives a period T = 2 Q / I + 2 td.
 
 The fast signal is a phase that advances by f dt each step and is kept within one cycle, high while it is below the duty. A rising edge of slow samples it at the edge's time within the step. The period counter follows the logic: a two-flop synchroniser of slow on a 50 MHz clock and a count of clock cycles from one synchronised rising edge over the next 16, saturated at 2047.
 
-The chaos runs free of the multivibrator in the model. The chaos block driven at a and b by the multivibrator's waveform shows no path from a and b back into x (see Model slow period sigma above the transistor core).
+The chaos runs free of the multivibrator in the model. In the core the multivibrator entrains the chaos through a and b, which the model does not reproduce (see Model slow period sigma above the transistor core).
 
 ## Parameters
 
@@ -44,8 +42,6 @@ The chaos runs free of the multivibrator in the model. The chaos block driven at
 | steer_gain, steer_width, steer_bias | gs, wg, gb | 1, V, 1 | chaos block, (ia - ib) / (ia + ib) against x |
 | steer_tail | ima_fit | A | chaos block, mean of ia + ib |
 | mvib_charge, mvib_delay | Q, td | C, s | multivibrator alone with both sinks at 2 I0 of code 0 and of code 15, ten periods each |
-| mvib_on_low, mvib_swing_low, mvib_on_high, mvib_swing_high | von, vsw | V | as mvib_charge, a while slow is low and b while it is high for von, a quarter of the peak-to-peak of a and of b for vsw, from 4 us |
-| drain_slope, drain_triode, drain_knee | kd, kt, vk | 1/V, 1, V | chaos block with a and b driven through 1 kohm by the multivibrator's waveform at code 7 (von, vsw and the period T interpolated there), 8 us on a 0.5 ns grid, least squares on ia / ima less the steering, golden-section search for vk from 0.01 to 1 V |
 | ring_freq, ring_duty | f, duty | Hz, 1 | ring bench at the corner |
 
 The chaos block runs with its bench currents (ich 10 uA, ima from the bias run at code 7) and a and b held through 1 kohm at 1.0 V. The model takes the file as `name = value` lines (lines starting with # are comments) and stops on a missing or unknown name.
@@ -91,4 +87,4 @@ The sigma agreement at tt is not met (see Model slow period sigma above the tran
 
 ## Tests
 
-tests/model.test recovers known coefficients from synthetic signals (an integrated jerk equation with a delayed sign term, a sign sweep, a steered pair, a pair whose share moves with its drains, the node levels and two periods of the multivibrator, bias currents) and refuses garbled or short inputs. tests/model_search.test runs the trim search on the model from 10 chaos start states with tests/cases/model_tt.params, fitted at tt, and requires the chosen codes to span one step at most. They chose codes 4 and 5.
+tests/model.test recovers known coefficients from synthetic signals (an integrated jerk equation with a delayed sign term, a sign sweep, a steered pair, two multivibrator periods, bias currents) and refuses garbled or short inputs. tests/model_search.test runs the trim search on the model from 10 chaos start states with tests/cases/model_tt.params, fitted at tt, and requires the chosen codes to span one step at most. They chose codes 4 and 5.
