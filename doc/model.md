@@ -23,7 +23,7 @@ While slow is high the capacitor carries I0 + ia, and while it is low I0 + ib. W
 
 The fast signal is a phase that advances by f dt each step and is kept within one cycle, high while it is below the duty. A rising edge of slow samples it at the edge's time within the step. The period counter follows the logic: a two-flop synchroniser of slow on a 50 MHz clock and a count of clock cycles from one synchronised rising edge over the next 16, saturated at 2047.
 
-The chaos runs free of the multivibrator in the model. In the core the multivibrator entrains the chaos through a and b, which the model does not reproduce (see Model slow period sigma above the transistor core).
+The chaos runs free of the multivibrator in the model. The chaos block driven at a and b by the multivibrator's waveform shows no path from a and b back into x, and the correlation of x with the phase of slow that the core shows comes from the multivibrator's timing, which the model has as well (see Model slow period sigma above the transistor core).
 
 ## Parameters
 
