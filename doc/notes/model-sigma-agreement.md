@@ -24,7 +24,7 @@ The model shows the same asymmetry as the core without any coupling. A trace of 
 
 The driven block does show the output pair's share moving with its drain. Against the steering law, ia is 0.21 uA low with a from 0.70 to 0.75 V and 0.06 uA high with a from 1.1 to 1.3 V, because the pair leaves saturation near the low of its drain.
 
-The model's multivibrator was replayed on the transistors' x (same Q, td, steering and bias). On the core's own x it gives 48 periods of 504.8 ns with a sigma of 65.31 ns (12.9%), against 538.0 ns and 71.27 ns (13.2%) in the core over the same span. On 60 us of the chaos block alone it gives 113 periods of 507 ns with a sigma of 74.5 ns (14.7%), against 15.4% from the model's own chaos over 20,000 periods. So the model's multivibrator follows the core's relative spread from the core's x, the chaos equations give about 5% more relative spread than the transistor block, and the core's mean period is 6% longer than the multivibrator fit gives for the same currents.
+The model's multivibrator was replayed on the transistors' x (same Q, td, steering and bias). On the core's own x it gives 48 periods of 504.8 ns with a sigma of 65.31 ns (12.9%), against 538.0 ns and 71.27 ns (13.2%) in the core over the same span. On 60 us of the chaos block alone it gives 113 periods of 507 ns with a sigma of 74.5 ns (14.7%), against 15.4% from the model's own chaos over 20,000 periods. So the model's multivibrator follows the core's relative spread from the core's x, and the chaos equations give about 5% more relative spread than the transistor block. Both comparisons rest on 48 and 113 periods, whose sigma scatters by about 10% and 7%, so neither difference is resolved. The mean is resolved, and the core's mean period is 6% longer than the multivibrator fit gives for the same currents.
 
 ## Attempts
 
@@ -37,4 +37,4 @@ The drain terms were ia = ima ((1 + g) / 2 + kd (va - vb) - kt (exp(-va / vk) - 
 
 ## Cause and fix
 
-No coupling from a and b into x was found at tt. The gap has three parts. The chaos equations give about 5% more relative spread than the transistor block. The core's 64 periods give a sigma with a scatter of about 9% on their own (the model's 64-period windows span 59.9 to 96.1 ns). The core's mean period is 6% longer than the multivibrator fit gives for the same currents. The chaos block's load on a and b does not explain it, because the multivibrator run of code 0 with the chaos block attached (its tail at 1 nA) gave 588.5 ns against 591.3 ns alone. A longer period would also raise the model's sigma in nanoseconds by about as much. The next steps are a multivibrator run with the side currents unequal, as the chaos makes them, to find what lengthens the core's period, and a fit of the chaos equations that matches the block's spread of the charge over half a period as well as its derivatives. model_agreement stays on the pending list with 24.09%.
+No coupling from a and b into x was found at tt. The gap has three parts. The chaos equations appear to give about 5% more relative spread than the transistor block. The core's 64 periods give a sigma with a scatter of about 9% on their own (the model's 64-period windows span 59.9 to 96.1 ns). The core's mean period is 6% longer than the multivibrator fit gives for the same currents. The chaos block's load on a and b does not explain it, because the multivibrator run of code 0 with the chaos block attached (its tail at 1 nA) gave 588.5 ns against 591.3 ns alone. A longer period would also raise the model's sigma in nanoseconds by about as much. The next steps are a multivibrator run with the side currents unequal, as the chaos makes them, to find what lengthens the core's period, and a fit of the chaos equations that matches the block's spread of the charge over half a period as well as its derivatives. model_agreement stays on the pending list with 24.09%.
