@@ -1,8 +1,7 @@
 source [file join [file dirname [info script]] core.tcl]
 source [file join $root benches ring_post.tcl]
-source [file join $root benches model_blocks.tcl]
+source [file join $root benches model_run.tcl]
 source [file join $root tcl fips.tcl]
-source [file join $root tcl trim.tcl]
 
 set started [clock milliseconds]
 set blocks 100
@@ -12,11 +11,6 @@ set sigma_periods 20000
 set skip 4
 set count 64
 
-if {[catch {exec make -s -C $root model >@ stdout 2>@ stderr} message]} {
-    fail "the model does not build: $message"
-}
-set binary [file join $root build model sonchaos_model]
-
 # children's cpu time so far, ngspice and the model, from the kernel's account of this process
 proc children_cpu {} {
     set handle [open /proc/[pid]/stat]
@@ -25,53 +19,13 @@ proc children_cpu {} {
     return [expr {([lindex $fields 13] + [lindex $fields 14]) / 100.0}]
 }
 
-# model runs side by side, each a list of plusargs; returns their cpu seconds
-proc model_runs {arguments} {
-    global binary dir
-    set commands {}
-    set index 0
-    foreach plusargs $arguments {
-        lappend commands "/usr/bin/time -f %U+%S -o [file join $dir time$index.txt] $binary $plusargs > [file join $dir model$index.log] 2>&1 &"
-        incr index
-    }
-    if {[catch {exec sh -c "cd $dir && [join $commands { }] wait"} message]} {
-        fail "model runs: $message"
-    }
-    set seconds 0.0
-    for {set n 0} {$n < $index} {incr n} {
-        set handle [open [file join $dir model$n.log]]
-        set text [read $handle]
-        close $handle
-        if {![regexp {sonchaos_model: \d+ bits} $text]} {
-            fail "model run $n failed: [string trim $text]"
-        }
-        set handle [open [file join $dir time$n.txt]]
-        set seconds [expr "$seconds + [string trim [read $handle]]"]
-        close $handle
-    }
-    return $seconds
-}
-
-set model_cpu 0.0
-proc read_counts {params code reads} {
-    global dir model_cpu
-    set path [file join $dir counts$code.txt]
-    set model_cpu [expr {$model_cpu + [model_runs [list "+params=$params +code=$code +start=1 +counts=$reads +counts_out=$path"]]}]
-    set handle [open $path]
-    set counts [split [string trim [read $handle]] \n]
-    close $handle
-    return $counts
-}
-
 # ring at the corner, the ring bench as it is
 run_deck ring [bench_deck ring.sp]
 set ring [ring_figures [file join $dir ring.dat] $vdd]
 set ring_params [dict create ring_freq [expr {1e6 * [dict get $ring freq_mhz]}] ring_duty [expr {[dict get $ring duty_pct] / 100.0}]]
 
 # fit and trim search at 1.8 V and 27 C with the corner's models
-set trim_params [dict merge [fit_point trim [trim_point_header] 0.9] $ring_params]
-model::write_params [file join $dir trim.params] $trim_params "fitted at 1.8 V, 27 C with the $corner models"
-set search [trim::search [list read_counts [file join $dir trim.params]]]
+set search [model_trim_search $ring_params]
 set code [dict get $search code]
 
 # fit at the corner and the bit streams at the chosen code
@@ -85,7 +39,7 @@ for {set run 0} {$run < $runs} {incr run} {
     }
     lappend arguments $plusargs
 }
-set model_cpu [expr {$model_cpu + [model_runs $arguments]}]
+model_runs bits $arguments
 
 set streams {}
 for {set run 0} {$run < $runs} {incr run} {

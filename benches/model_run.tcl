@@ -48,10 +48,11 @@ proc model_counts {params code reads} {
 }
 
 # fit at 1.8 V and 27 C with the corner's models, then the production search on the model
+# the fitted parameters stay in trim_params
 proc model_trim_search {ring_params} {
-    global dir corner
-    set params [dict merge [fit_point trim [trim_point_header] 0.9] $ring_params]
+    global dir corner trim_params
+    set trim_params [dict merge [fit_point trim [trim_point_header] 0.9] $ring_params]
     set path [file join $dir trim.params]
-    model::write_params $path $params "fitted at 1.8 V, 27 C with the $corner models"
+    model::write_params $path $trim_params "fitted at 1.8 V, 27 C with the $corner models"
     return [trim::search [list model_counts $path]]
 }

@@ -51,13 +51,7 @@ The trim code is chosen once for each die at 1.8 V and 27 C and is then held ove
 3. Compute f = 16 x 50 MHz / mean count. A read of 2047 means that slow is below the counter's range or stopped, and the code is skipped.
 4. Repeat for codes 1 to 15, and keep the code whose f is nearest 2.0 MHz.
 
-A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verification the procedure runs on the real-number model (doc/model.md) at 1.8 V and 27 C with each corner's process models, and the chosen code is then held at the corner's supply and temperature. Until that search replaces it in every bench, the jitter bench chooses its code from a short search on the transistor core at the same point, and its codes are given below beside those of the model.
-
-| corner | code, transistor search (run A) | code, model search (run B) |
-|---|---|---|
-| tt | 6 | 4 |
-| ss_cold | 11 | |
-| ff_hot | 0 | |
+A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verification the procedure runs on the real-number model (doc/model.md), fitted from block runs at 1.8 V and 27 C with each corner's models, and the chosen code is then held at the corner's supply and temperature, where the jitter bench confirms it on the extracted core. `make trim` runs the search for every set of models that the corners and crossings use and writes the production table, doc/trim_table.md.
 
 ## Results
 
