@@ -128,17 +128,17 @@ layout/draw.tcl draws a block from its schematic with Magic's device generators.
 
 ## Use
 
-`make sim` installs gnuplot if it is missing, builds the logic netlist and the layouts, runs the macro bench at tt and writes doc/macro_tt.png. `make test` builds everything from source, prints the pending list, runs `signoff run` on every configuration in signoff/ and runs the Tcl tests of the measurement code.
+`make sim` installs gnuplot if it is missing, builds the logic netlist and the layouts, runs the macro bench at tt and writes doc/macro_tt.png. `make test` builds everything from source, prints the pending list, runs `signoff run` on every configuration in signoff/ and runs the Tcl tests of the measurement, fitting, poker and trim code.
 
 ```
 make sim
 make test
 ```
 
-Other targets: `make crossings` runs the crossings configuration and writes doc/crossings.md, and `make chaos-band` sweeps the chaos oscillator's a from 0.85 to 1.15 of its value at tt, ss_cold and ff_hot on the schematic. `make datasheet-png` draws the datasheet's plots into doc/ from the whole run in build/signoff/sonchaos (and the crossings run beside it, if there is one).
+Other targets: `make crossings` runs the crossings configuration and writes doc/crossings.md, and `make chaos-band` sweeps the chaos oscillator's a from 0.85 to 1.15 of its value at tt, ss_cold and ff_hot on the schematic. `make trim` writes the production trim table (doc/trim_table.md) from the model at every set of models that the corners and crossings use, and `make datasheet-png` draws the datasheet's plots into doc/ from the whole run in build/signoff/sonchaos (and the crossings run beside it, if there is one).
 
-The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, KLayout, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the pending list is empty the verdict is SIGNOFF OPEN at best.
+The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, KLayout, Yosys (with read_slang), Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the pending list is empty the verdict is SIGNOFF OPEN at best.
 
 ## Documents
 
-doc/datasheet.md is the macro's datasheet: ports, operating conditions, the trim procedure, the results by corner with their sources, the entropy statement and the open items. doc/design_review.rst holds the review of the plan and of its revision 2, with the test that covers each finding. doc/chaos-band.md holds the chaos band sweep and doc/crossings.md the figures of the crossings. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.
+doc/datasheet.md is the macro's datasheet: ports, operating conditions, the trim procedure, the results by corner with their sources, the entropy statement and the open items. doc/model.md describes the real-number model and doc/trim_table.md holds the production trim table. doc/design_review.rst holds the review of the plan and of its revision 2, with the test that covers each finding. doc/chaos-band.md holds the chaos band sweep and doc/crossings.md the figures of the crossings. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.
