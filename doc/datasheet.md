@@ -55,52 +55,51 @@ A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verifica
 
 ## Results
 
-The figures come from the runs below and will be replaced by those of the final whole run.
-
 | run | command | commit |
 |---|---|---|
-| A | `signoff run signoff/sonchaos.toml`, whole | fd86d6b |
-| B | `signoff sim signoff/sonchaos.toml model --corner tt` | 860011f |
+| A | `.ci/run` in a clean clone, `signoff run signoff/sonchaos.toml` whole | 3a53371 |
+| B | the same, whole | fd86d6b |
 | C | `signoff run signoff/sonchaos_crossings.toml`, whole | fd86d6b |
 
-Run A was made before the period counter was connected (count held at 0) and before the model bench existed. Run B is the tt model run quoted in doc/model.md.
+Run A gave every bench but the macro, whose three runs had not finished when this page was written (doc/notes/macro-counter-time.md), so the macro's figures come from run B, made before the period counter was connected. The analog circuits are the same in both runs, and the divergence, start-up, stability, ring and trim_span figures of run A equal those of run B.
 
-The source column gives what was simulated. "extracted" means the chaos oscillator and the multivibrator from their extracted layouts with the bias and ring schematics, "schematic" the bias and ring schematics alone, and "model" the real-number model. Limits are the specification's, except those marked (own), which are the project's.
+The source column gives what was simulated. "extracted" means the chaos oscillator and the multivibrator from their extracted layouts with the bias and ring schematics, "schematic" the bias and ring schematics alone, and "model" the real-number model fitted from those blocks at the same corner. Limits are the specification's, except those marked (own), which are the project's.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
-| slow mean frequency, trimmed (MHz) | 2.052 | 1.996 | 2.065 | 1.7 to 2.3 | extracted | A |
+| trim code, model search at 1.8 V and 27 C | 4 | 10 | 0 | | model | A |
+| slow mean frequency, trimmed (MHz) | 1.869 | 1.946 | 2.065 | 1.7 to 2.3 | extracted | A |
 | slow mean frequency at code 7 (MHz) | 2.213 | 1.677 | 2.988 | printed | extracted | A |
-| drift with the code held (%) | -0.11 | -0.41 | 0.10 | | extracted | A |
-| slow period sigma (ns) | 59.74 | 53.52 | 79.30 | | extracted | A |
-| slow period sigma (% of the period) | 12.26 | 10.68 | 16.38 | | extracted | A |
-| slow period sigma (fast periods) | 11.35 | 8.53 | 15.47 | at least 6 | extracted | A |
+| drift with the code held (%) | 0.96 | -0.43 | 0.10 | | extracted | A |
+| slow period sigma (ns) | 63.71 | 56.33 | 79.30 | | extracted | A |
+| slow period sigma (% of the period) | 11.91 | 10.96 | 16.38 | | extracted | A |
+| slow period sigma (fast periods) | 12.10 | 8.98 | 15.47 | at least 6 | extracted | A |
 | code 7 over code 0 frequency | 1.420 | 1.446 | 1.443 | 1.24 to 1.50 (own) | extracted | A |
 | code 15 over code 7 frequency | 1.347 | 1.359 | 1.313 | 1.20 to 1.45 (own) | extracted | A |
 | ring frequency (MHz) | 190.0 | 159.4 | 195.1 | 150 to 300 (own) | schematic | A |
-| fast to slow frequency ratio | 92.6 | 79.9 | 94.5 | at least 50, stretch 75 at tt | extracted | A |
+| fast to slow frequency ratio | 101.7 | 81.9 | 94.5 | at least 50, stretch 75 at tt | extracted | A |
 | ring duty at the sampler D pin (%) | 50.102 | 50.082 | 50.119 | 49 to 51 | schematic | A |
-| ring duty over 20 seeds (%) | | 49.807 to 50.402 | | 49 to 51 | schematic | A |
+| ring duty over 20 seeds (%) | | 49.807 to 50.402 | | 49 to 51 | schematic | B |
 | chaotic state peak to peak, 4 to 5 us (mV) | 335.8 | 269.9 | 428.4 | at least 100 | extracted | A |
-| chaotic state peak to peak over 20 seeds (mV) | | 122.5 to 329.3 | | at least 100 | extracted | A |
+| chaotic state peak to peak over 20 seeds (mV) | | 122.5 to 329.3 | | at least 100 | extracted | B |
 | rail-to-rail slow edges, 3 to 5 us | 9 | 7 | 12 | at least 2 | extracted | A |
-| rail-to-rail slow edges over 20 seeds | | 5 to 9 | | at least 2 | extracted | A |
+| rail-to-rail slow edges over 20 seeds | | 5 to 9 | | at least 2 | extracted | B |
 | x divergence after a 1 mV move (mV) | 19.6 | 48.6 | 427.4 | at least 100 (own) | extracted | A |
-| x divergence over 20 seeds (mV) | | 4.1 to 298.5 | | at least 100 (own) | extracted | A |
+| x divergence over 20 seeds (mV) | | 4.1 to 298.5 | | at least 100 (own) | extracted | B |
 | lowest loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 | extracted | A |
-| minority bits, whole macro (bits sampled) | 8 (22) | 7 (16) | 13 (29) | at least 3 | extracted | A |
-| supply current, whole macro (uA) | 277.0 | 241.0 | 348.3 | at most 500 at tt | extracted | A |
-| poker statistic, largest of 20 blocks | 28.17 | | | at most 57 | model | B |
-| poker statistic, smallest of 20 blocks | 7.33 | | | at least 1.03 | model | B |
-| poker statistic, largest of 100 blocks | 37.57 | | | stretch 46 | model | B |
-| ones in a block, 20 blocks | 9887 to 10179 | | | printed | model | B |
-| blocks passing the runs test, of 20 | 20 | | | printed | model | B |
-| longest run, 20 blocks | 18 | | | printed | model | B |
-| slow mean frequency at the chosen code (MHz) | 1.9483 | | | | model | B |
-| slow period sigma, 20,000 periods (ns) | 79.06 | | | | model | B |
-| model sigma against the transistor core (%) | 24.09 | | | at most 20 | model, extracted | B |
+| minority bits, whole macro (bits sampled) | 8 (22) | 7 (16) | 13 (29) | at least 3 | extracted | B |
+| supply current, whole macro (uA) | 277.0 | 241.0 | 348.3 | at most 500 at tt | extracted | B |
+| poker statistic, largest of 20 blocks | 28.17 | 32.62 | 38.16 | at most 57 | model | A |
+| poker statistic, smallest of 20 blocks | 7.33 | 10.50 | 8.49 | at least 1.03 | model | A |
+| poker statistic, largest of 100 blocks | 37.57 | 32.86 | 43.12 | stretch 46 | model | A |
+| ones in a block, 20 blocks | 9887 to 10179 | 9905 to 10125 | 9941 to 10141 | printed | model | A |
+| blocks passing the runs test, of 20 | 20 | 20 | 20 | printed | model | A |
+| longest run, 20 blocks | 18 | 17 | 17 | printed | model | A |
+| model slow frequency at the chosen code (MHz) | 1.948 | 2.006 | 2.165 | | model | A |
+| model slow period sigma, 20,000 periods (ns) | 79.06 | 53.02 | 65.10 | | model | A |
+| model sigma against the transistor core (%) | 24.09 | | | at most 20 | model, extracted | A |
 
-The loop phase margin is the lower of the multivibrator's replica loop and the ring's duty loop, which is simulated on the schematics. The model sigma is compared with 64 periods of the transistor core at the model's code (63.71 ns at 1.8690 MHz). At the nine crossings of run C the ring duty lay from 50.001 to 50.163%.
+The loop phase margin is the lower of the multivibrator's replica loop and the ring's duty loop, which is simulated on the schematics. The model sigma is compared with 64 periods of the transistor core at the model's code (63.71 ns at 1.869 MHz). The model benches took 174.1, 166.4 and 180.7 CPU seconds in the model at tt, ss_cold and ff_hot, and 589, 364 and 385 s of wall time each. The logic bench gave no failure, and the flow gave a setup slack of 13.30 ns at the slow corner, a hold slack of 0.094 ns at the fast corner (5% derate) and no routing violation. At the nine crossings of run C the ring duty lay from 50.001 to 50.163%.
 
 ## Open items
 
@@ -108,25 +107,22 @@ The rows and parts below stand in signoff/pending, so no release is cut yet.
 
 | item | state |
 |---|---|
-| chaos_divergence | 19.6 mV at tt and 48.6 mV at ss_cold against at least 100 with the extracted chaos oscillator. The schematic gives 294.1, 206.8 and 376.0 mV at the three corners, and the three attempts are recorded in doc/notes/chaos-divergence-extracted.md. |
+| chaos_divergence | 19.6 mV at tt and 48.6 mV at ss_cold against at least 100 with the extracted chaos oscillator. A longer window shows the kick growing to the attractor's size 3 to 4 us after it, so the core is chaotic but diverges too slowly for the row's window. Four attempts are recorded in doc/notes/chaos-divergence-extracted.md. |
 | chaos_divergence_mismatch | 8 of 20 ss_cold seeds from 4.1 to 58.2 mV, the other 12 from 145.8 to 298.5 mV |
-| model_agreement | 24.09% at tt against at most 20. The transistor core's chaos is entrained by the multivibrator, which the model does not reproduce. |
-| trim | the search on the model in every bench, and a committed trim table keyed by each corner's models |
-| datasheet | this document, until it carries the figures of the final whole run |
-| fault_circuit_model | a planted circuit fault that moves a figure of the model |
+| model_agreement | 24.09% at tt against at most 20 (doc/notes/model-sigma-agreement.md) |
 | area | chaos oscillator 46,356 um2 and multivibrator 19,921 um2 drawn, 0.066 mm2 against the plan's 0.05 mm2 |
 
 ## Plots
 
-`make datasheet-png` draws the plots below from build/signoff/sonchaos, and from build/signoff/sonchaos_crossings when that run exists (scripts/datasheet_plots.tcl). The pictures here were drawn from run A with the model files of run B beside it and the crossings of run C.
+`make datasheet-png` draws the plots below from build/signoff/sonchaos, and from build/signoff/sonchaos_crossings when that run exists (scripts/datasheet_plots.tcl). The pictures here were drawn from the model and jitter files of run A, the macro run and the ring duty of run B, and the crossings of run C.
 
 ![slow frequency against trim code](datasheet_trim.png)
 
-The model's slow frequency rises from 1.55 MHz at code 0 to 3.11 MHz at code 15 at its tt trim point, and the search keeps code 4 (1.975 MHz). The final run adds ss_cold and ff_hot.
+At each corner's trim point the model's slow frequency rises with the code, and the search keeps code 4 at tt (1.975 MHz), 10 at ss_cold and 0 at ff_hot. At the ff trim point the model's multivibrator locks to its chaos at codes 3 and 4 and at codes 11 to 14, where the frequency stands still from one code to the next.
 
 ![slow period histogram](datasheet_periods.png)
 
-The 64 slow periods of the extracted core at tt and code 6 lie from 361 to 602 ns. The model's 20,000 periods at code 4 are spread over 370 to 650 ns with three peaks, wider than the core's (see the model_agreement item).
+The 64 slow periods of the extracted core at tt and the model's 20,000 periods, both at code 4, are drawn as normalised histograms. The model's spread is wider than the core's (see the model_agreement item).
 
 ![chaotic attractor](datasheet_attractor.png)
 
@@ -138,4 +134,4 @@ The ring duty at the three corners, over the 20 ss_cold seeds and at the nine cr
 
 ![poker statistic](datasheet_poker.png)
 
-The poker statistic of every 20,000-bit block of the model at tt stays from 4.1 to 37.6, inside 1.03 and 57 and below the stretch line of 46. The bench judges the first 20 blocks against the limits and all 100 against the stretch line.
+The poker statistic of every 20,000-bit block of the model stays inside 1.03 and 57 at the three corners, and below the stretch line of 46 (largest 43.12 at ff_hot). The bench judges the first 20 blocks against the limits and all 100 against the stretch line.
