@@ -16,19 +16,19 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/sonchaos.toml` that `.ci/run` made in a clean clone, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The jitter bench's trim code comes from its search at the corner's trim point. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/run` made in a clean clone of commit 3a53371, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. Its macro runs had not finished when this was written (doc/notes/macro-counter-time.md), so the macro's rows and the 20-seed rows come from the whole run of commit fd86d6b, before the period counter, with the same analog circuits. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| trim code chosen at 1.8 V, 27 C | 6 | 11 | 0 | |
-| slow mean frequency, trimmed (MHz) | 2.052 | 1.996 | 2.065 | 1.7 to 2.3 |
-| slow mean frequency at code 7 (MHz) | 2.198 | 1.681 | 2.905 | printed |
-| drift with the code held (%) | -0.11 | -0.41 | 0.10 | within 9 (plan) |
-| slow period sigma (% of the period) | 12.3 | 10.7 | 16.4 | 12 to 20 at tt (plan) |
+| trim code chosen on the model at 1.8 V, 27 C | 4 | 10 | 0 | |
+| slow mean frequency, trimmed (MHz) | 1.869 | 1.946 | 2.065 | 1.7 to 2.3 |
+| slow mean frequency at code 7 (MHz) | 2.213 | 1.677 | 2.988 | printed |
+| drift with the code held (%) | 0.96 | -0.43 | 0.10 | within 9 (plan) |
+| slow period sigma (% of the period) | 11.9 | 11.0 | 16.4 | 12 to 20 at tt (plan) |
 | code 7 over code 0, 64 periods each (own row) | 1.420 | 1.446 | 1.443 | 1.24 to 1.50 |
 | code 15 over code 7, 64 periods each (own row) | 1.347 | 1.359 | 1.313 | 1.20 to 1.45 |
-| slow period sigma (fast periods) | 11.35 | 8.53 | 15.47 | at least 6 |
-| fast to slow ratio | 92.6 | 79.9 | 94.5 | at least 50 (stretch 75 at tt) |
+| slow period sigma (fast periods) | 12.10 | 8.98 | 15.47 | at least 6 |
+| fast to slow ratio | 101.7 | 81.9 | 94.5 | at least 50 (stretch 75 at tt) |
 | ring frequency (MHz, own row) | 190.0 | 159.4 | 195.1 | 150 to 300 |
 | ring duty at the sampler D pin (%) | 50.102 | 50.082 | 50.119 | 49 to 51 |
 | ring duty over 20 seeds (%) | | 49.81 to 50.40 | | 49 to 51 |
@@ -42,10 +42,14 @@ The figures below come from the whole `signoff run signoff/sonchaos.toml` that `
 | duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
 | minority bits, whole macro (bits sampled) | 8 (22) | 7 (16) | 13 (29) | at least 3 |
 | macro supply current (uA) | 277.0 | 241.0 | 348.3 | at most 500 at tt |
+| poker statistic, 20 blocks, model | 7.33 to 28.17 | 10.50 to 32.62 | 8.49 to 38.16 | 1.03 to 57 |
+| model sigma against the core (%) | 24.09 | | | at most 20 |
+| logic bench failures | 0 | | | 0 |
+| flow setup and hold slack (ns), violations | 13.30, 0.094, 0 | | | at least 0, 0 |
 
 The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow to the attractor's size, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep and two studies of a folded output, and both divergence rows stand in signoff/pending.
 
-In that run the three macro runs (15 us each, KLU solver) took 21 to 22 minutes of wall time, started together on the eight cores beside one `make sim`. An earlier whole run with the crossings beside them took 38 to 41 minutes, so the macro's `minutes` stays 90.
+In the run of fd86d6b the three macro runs (15 us each, KLU solver) took 21 to 22 minutes of wall time, and with the period counter in the logic netlist they ran longer than 61 minutes (doc/notes/macro-counter-time.md), started together on the eight cores beside one `make sim`. An earlier whole run with the crossings beside them took 38 to 41 minutes, so the macro's `minutes` stays 90.
 
 The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. Every row held there. The duty loop's margin, 44.8 deg at ff_cold and 50.7 deg at sf before the loop gained its zero resistor, is now 84.5 to 96.4 deg at the nine crossings. The divergence held at all nine (248.7 to 402.2 mV), and the trim steps lay from 1.386 to 1.457 and from 1.305 to 1.391.
 
