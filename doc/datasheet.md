@@ -110,6 +110,7 @@ The rows and parts below stand in signoff/pending, so no release is cut yet.
 | chaos_divergence | 19.6 mV at tt and 48.6 mV at ss_cold against at least 100 with the extracted chaos oscillator. A longer window shows the kick growing to the attractor's size 3 to 4 us after it, so the core is chaotic but diverges too slowly for the row's window. Four attempts are recorded in doc/notes/chaos-divergence-extracted.md. |
 | chaos_divergence_mismatch | 8 of 20 ss_cold seeds from 4.1 to 58.2 mV, the other 12 from 145.8 to 298.5 mV |
 | model_agreement | 24.09% at tt against at most 20 (doc/notes/model-sigma-agreement.md) |
+| macro run time | the whole-macro run with the period counter exceeds the bench's 90 minutes, so the macro's figures above come from run B (doc/notes/macro-counter-time.md) |
 | area | chaos oscillator 46,356 um2 and multivibrator 19,921 um2 drawn, 0.066 mm2 against the plan's 0.05 mm2 |
 
 ## Plots
