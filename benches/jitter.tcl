@@ -13,8 +13,7 @@ set ring [ring_figures [file join $dir ring.dat] $vdd]
 set ring_period [dict get $ring period_ns]
 
 # production trim search on the model, fitted at 1.8 V and 27 C with this corner's models
-set ring_params [dict create ring_freq [expr {1e9 / $ring_period}] ring_duty [expr {[dict get $ring duty_pct] / 100.0}]]
-set search [model_trim_search $ring_params]
+set search [model_trim_search [model_ring_params $ring]]
 set code [dict get $search code]
 
 # the chosen code on transistors at the trim point, for the drift with the code held

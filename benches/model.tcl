@@ -22,7 +22,7 @@ proc children_cpu {} {
 # ring at the corner, the ring bench as it is
 run_deck ring [bench_deck ring.sp]
 set ring [ring_figures [file join $dir ring.dat] $vdd]
-set ring_params [dict create ring_freq [expr {1e6 * [dict get $ring freq_mhz]}] ring_duty [expr {[dict get $ring duty_pct] / 100.0}]]
+set ring_params [model_ring_params $ring]
 
 # fit and trim search at 1.8 V and 27 C with the corner's models
 set search [model_trim_search $ring_params]

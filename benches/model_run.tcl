@@ -36,6 +36,11 @@ proc model_runs {name arguments} {
     }
 }
 
+# the ring's figures as the model takes them
+proc model_ring_params {ring} {
+    return [dict create ring_freq [expr {1e6 * [dict get $ring freq_mhz]}] ring_duty [expr {[dict get $ring duty_pct] / 100.0}]]
+}
+
 # counter reads at one code, as the production procedure takes them
 proc model_counts {params code reads} {
     global dir

@@ -4,7 +4,7 @@ source [file join $root benches model_run.tcl]
 
 run_deck ring [bench_deck ring.sp]
 set ring [ring_figures [file join $dir ring.dat] $vdd]
-set search [model_trim_search [dict create ring_freq [expr {1e6 * [dict get $ring freq_mhz]}] ring_duty [expr {[dict get $ring duty_pct] / 100.0}]]]
+set search [model_trim_search [model_ring_params $ring]]
 
 dict for {code frequency} [dict get $search frequencies] {
     puts [format "model_code${code}_mhz = %.4f" [expr {$frequency * 1e-6}]]
