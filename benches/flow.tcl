@@ -1,25 +1,17 @@
 set root [pwd]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl netlist.tcl]
+source [file join $root tcl files.tcl]
 
 proc fail {message} {
     puts stderr "flow: $message"
     exit 1
 }
 
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc read_file {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
+    if {[catch {files::slurp $path} text]} {
+        fail $text
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     return $text
 }
 
@@ -69,7 +61,7 @@ foreach folder [list $results $logs $reports [file join $dir objects]] {
 }
 
 # constraints
-write_file [file join $dir constraint.sdc] {current_design sonchaos_logic
+files::spill [file join $dir constraint.sdc] {current_design sonchaos_logic
 
 create_clock -name clk -period 20 [get_ports clk]
 # slow at its highest frequency, 2.3 MHz
@@ -101,10 +93,10 @@ set_timing_derate -late 1.05
 }
 
 # the ring drives the sampler directly, so the flow must not buffer the fast net
-write_file [file join $dir keep_fast.tcl] "set_dont_touch \[get_nets fast\]\n"
+files::spill [file join $dir keep_fast.tcl] "set_dont_touch \[get_nets fast\]\n"
 
 # flow settings
-write_file [file join $dir config.mk] [subst {export DESIGN_NAME = sonchaos_logic
+files::spill [file join $dir config.mk] [subst {export DESIGN_NAME = sonchaos_logic
 export DESIGN_NICKNAME = sonchaos_logic
 export PLATFORM = sky130hd
 export VERILOG_FILES = [join $sources]
@@ -154,7 +146,7 @@ if {$clock ne "slow"} {
 }
 
 # timing and routing on the final database
-write_file [file join $dir report.tcl] [subst -nocommands {define_corners slow fast
+files::spill [file join $dir report.tcl] [subst -nocommands {define_corners slow fast
 read_liberty -corner slow $slow_lib
 read_liberty -corner fast $fast_lib
 read_db [file join $results 6_final.odb]

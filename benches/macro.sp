@@ -33,12 +33,14 @@ cvalid rnd_valid 0 5f
 cdone count_done 0 5f
 
 * KLU factors the extracted blocks' matrix about three times faster than Sparse 1.3
-.option klu
+* bypass skips a device whose terminal voltages did not move, as in the idle period counter
+.option klu bypass=1
 
 .control
 save v(clk) v(rnd) v(rnd_valid) v(xdut.slow) v(xdut.fast) v(xdut.xchaos.x) v(xdut.xchaos.xb)
 + v(xdut.xchaos.y) v(xdut.xchaos.yb) v(xdut.xchaos.z) v(xdut.xchaos.zb) i(vramp)
-tran 100p 15u uic
+* steps set by the truncation error up to 1 ns; a 100 ps cap doubled the time points
+tran 1n 15u uic
 meas tran idd_avg avg i(vramp) from=5u to=15u
 let idd_ua = -1e6 * idd_avg
 print idd_ua

@@ -57,6 +57,14 @@ set first [lrange $pokers 0 $binding_blocks-1]
 set handle [open [file join $dir periods.txt]]
 set periods [split [string trim [read $handle]] \n]
 close $handle
+if {[llength $periods] != $sigma_periods} {
+    fail "periods.txt holds [llength $periods] periods, $sigma_periods expected"
+}
+foreach period $periods {
+    if {![string is double -strict $period] || $period <= 0} {
+        fail "periods.txt: '$period' is not a period"
+    }
+}
 set model_mean [measure::mean $periods]
 set model_sigma [measure::sigma $periods]
 

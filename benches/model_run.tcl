@@ -17,22 +17,30 @@ proc model_runs {name arguments} {
     set commands {}
     set index 0
     foreach plusargs $arguments {
-        lappend commands "/usr/bin/time -f %U+%S -o [file join $dir ${name}_time$index.txt] $model_binary $plusargs > [file join $dir ${name}_model$index.log] 2>&1 &"
+        set stem [file join $dir ${name}_model$index]
+        lappend commands "{ /usr/bin/time -f %U+%S -o $stem.time $model_binary $plusargs > $stem.log 2>&1; echo \$? > $stem.status; } &"
         incr index
     }
     if {[catch {exec sh -c "cd $dir && [join $commands { }] wait"} message]} {
         fail "model runs: $message"
     }
     for {set n 0} {$n < $index} {incr n} {
-        set handle [open [file join $dir ${name}_model$n.log]]
-        set text [read $handle]
-        close $handle
-        if {![regexp {sonchaos_model: \d+ bits} $text]} {
-            fail "model run $name $n failed: [string trim $text]"
+        set stem [file join $dir ${name}_model$n]
+        foreach suffix {status log time} {
+            if {![file readable $stem.$suffix]} {
+                fail "model run $name $n left no $stem.$suffix"
+            }
+            set handle [open $stem.$suffix]
+            set $suffix [string trim [read $handle]]
+            close $handle
         }
-        set handle [open [file join $dir ${name}_time$n.txt]]
-        set model_cpu [expr "$model_cpu + [string trim [read $handle]]"]
-        close $handle
+        if {$status ne "0" || ![regexp {sonchaos_model: \d+ bits} $log]} {
+            fail "model run $name $n failed (exit $status): $log"
+        }
+        if {![regexp {^(\d+\.\d+)\+(\d+\.\d+)$} $time -> user system]} {
+            fail "model run $name $n: unreadable CPU time '$time' in $stem.time"
+        }
+        set model_cpu [expr {$model_cpu + $user + $system}]
     }
 }
 

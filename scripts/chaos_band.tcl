@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tcl files.tcl]
 
 set factors {0.85 0.90 0.95 1.00 1.05 1.10 1.15}
 set corners {tt ss_cold ff_hot}
@@ -11,24 +12,11 @@ set jobs 3
 set threshold 100.0
 set work [file join build chaos_band]
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 file delete -force $work
 file mkdir $work
-set schematic [slurp spice/sonchaos_chaos.spice]
-set config [slurp signoff/sonchaos.toml]
-set parts [slurp signoff/parts/benches.toml]
+set schematic [files::slurp spice/sonchaos_chaos.spice]
+set config [files::slurp signoff/sonchaos.toml]
+set parts [files::slurp signoff/parts/benches.toml]
 file copy signoff/sonchaos.limits.toml [file join $work sonchaos.limits.toml]
 
 # nominal a from the unit counts of the state capacitors
@@ -61,17 +49,17 @@ set queue {}
 foreach factor $factors {
     set tag [format "a%03d" [expr {round($factor * 100)}]]
     set netlist [file join $work chaos_$tag.spice]
-    spill $netlist [scaled_copy $schematic $factor]
+    files::spill $netlist [scaled_copy $schematic $factor]
     set part [file join $work benches_$tag.toml]
     # the band is a schematic sweep, so the drawn chaos block is left out
-    spill $part [string map [list {"spice/sonchaos_chaos.spice"} "\"$netlist\"" \
+    files::spill $part [string map [list {"spice/sonchaos_chaos.spice"} "\"$netlist\"" \
         "\nlayout = \"build/layout/sonchaos_chaos/sonchaos_chaos.gds\"" ""] $parts]
     set text [string map [list \
         {"signoff/sonchaos.limits.toml"} "\"[file join $work sonchaos.limits.toml]\"" \
         {"signoff/parts/benches.toml"} "\"$part\""] $config]
     # one configuration a run, because signoff empties a configuration's run folder
     foreach corner $corners {
-        spill [file join $work band_${tag}_$corner.toml] $text
+        files::spill [file join $work band_${tag}_$corner.toml] $text
         lappend queue [list $factor $tag $corner]
     }
 }

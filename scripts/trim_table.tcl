@@ -2,6 +2,7 @@
 # that the corners and crossings use, written to doc/trim_table.md
 
 source [file join [file dirname [info script]] .. tcl measure.tcl]
+source [file join [file dirname [info script]] .. tcl files.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -20,12 +21,6 @@ set points {
     {ff_passives_high ff high high}
 }
 
-proc spill {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 file delete -force $work
 file mkdir $work
 set config "kind = \"models\"\nkit = \"sky130\"\ninclude = \[\"signoff/parts/benches.toml\"\]\n\n"
@@ -41,7 +36,7 @@ foreach point $points {
 append config "\[\[bench\]\]\nname = \"trim\"\ncommand = \"tclsh benches/trim.tcl\"\n"
 append config "cell = \[\"sonchaos_bias\", \"sonchaos_chaos\", \"sonchaos_mvib\", \"sonchaos_ring\", \"sky130_fd_sc_hd__dfxtp_1\", \"sky130_fd_sc_hd__dfstp_1\"\]\nminutes = 20\n\n"
 append config "\[\[spec\]\]\nname = \"trim_code\"\nfigure = \"trim.chosen_code\"\nmin = 0\nmax = 15\nabout = \"code nearest 2 MHz on the model\"\n"
-spill [file join $work trim.toml] $config
+files::spill [file join $work trim.toml] $config
 
 # two runs at a time, each its own folder
 set queue $points
@@ -64,7 +59,7 @@ while {[llength $queue] || [llength $running]} {
     if {[catch {close $channel}]} {
         lappend failed $name
     }
-    spill [file join $work $name.txt] $output
+    files::spill [file join $work $name.txt] $output
 }
 
 # figures from each run's command log
@@ -98,6 +93,6 @@ append text "|[string repeat {---|} 21]\n"
 foreach row $rows {
     append text "| [join $row { | }] |\n"
 }
-spill $out.tmp $text
+files::spill $out.tmp $text
 file rename -force $out.tmp $out
 puts "trim_table: wrote $out"

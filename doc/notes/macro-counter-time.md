@@ -1,11 +1,25 @@
 # Macro run time with the period counter
 
-The period counter brought the mapped logic to 143 kit cells, 37 of them flip-flops clocked by clk at 50 MHz, where the logic before it had a few flip-flops on clk. The whole-macro deck includes that netlist, so every clk edge now switches the clock buffers of 33 more flip-flops inside the transistor run.
+The period counter brought the mapped logic to 143 kit cells (1,756 transistors), 37 of them flip-flops clocked by clk at 50 MHz, where the logic before it had 23 cells. The whole-macro deck includes that netlist. `make sim` in a clean clone of commit 3a53371 stopped at the bench's 90-minute limit (86 CPU minutes) with no figure, against 25.4 CPU minutes for the same deck before the counter, and the whole run of that commit failed on the three macro rows.
 
-A macro run at tt alone, started at 15:02 on an otherwise light machine, had not finished after 48 minutes and was stopped, against 25.4 CPU minutes for the same deck before the counter. In the whole run of commit 3a53371 the three macro runs (tt, ss_cold, ff_hot) were still running after 61 minutes beside a `make sim` macro run, where the earlier whole run needed 21 to 22 minutes of wall time for them. The bench's limit is 90 minutes.
+## Where the time went
 
-Two study copies of the macro deck, cut to the first 3 us (reset released at 2 us), ran side by side at tt: with the logic of commit f88f904 (23 kit cells) it took 5.1 minutes of wall time, with the logic of 3a53371 (143 cells) 19.5 minutes. `make sim` in a clean clone of 3a53371 then stopped at the bench's 90-minute limit (86 CPU minutes) with no figure, so the macro rows (function_tt, function, supply_current) and `make sim` fail until the run time is brought back.
+Copies of the macro deck cut to the first 3 us (reset released at 2 us) were run at tt, one thread each, with `rusage all` after the transient. Runs A to G below were made side by side on the eight cores.
 
-## Cause and fix
+| run | logic | clock | step cap | bypass | time points | iterations | device load (s) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| earlier study | 23 cells | on | 100 ps | off | | | | 306 |
+| A | 143 cells | on | 100 ps | off | 33,472 | 138,136 | 908 | 1,241 |
+| B | 143 cells | held low | 100 ps | off | 31,309 | 123,428 | 791 | 1,090 |
+| D | 143 cells | on | 100 ps | on | 33,310 | 138,311 | 649 | 942 |
+| E | 143 cells | on | 1 ns | off | 17,287 | 103,924 | | 875 |
+| F | 143 cells | on | 1 ns | on | 17,230 | 104,754 | | 694 |
+| G | 92 cells, one count register | on | 100 ps | off | 33,451 | 138,181 | | 797 |
 
-The cause is the counter in the transistor run, which the 3 us comparison shows; whether its clock load or its size dominates was not separated. The likely part is the clock load: its flip-flops are idle while count_start is low, but their clock pins still switch at 50 MHz. Not fixed yet. The fix to try first is to stop the counter's clock while no measurement runs (an enable on the counter's registers that the mapping turns into a kit clock gate, sky130_fd_sc_hd__dlclkp), so that the macro run switches only the sampler, the synchronisers and the capture on clk, and to record the macro's CPU time again at tt and ss_cold.
+Loading the devices takes three quarters of the time, and its cost per iteration follows the transistor count of the logic, switching or not: with clk held low (B) the run is only 12% shorter. So gating the counter's clock, the fix first proposed here, would not bring the time back. The 100 ps step cap set about 90% of the time points; without it the truncation error sets the steps, and the points halve.
+
+Run G tried a counter with one count register for both the wait for the first slow edge and the measurement (92 cells). It saturates 2047 cycles after the first edge rather than after count_start when slow stops after one edge, so count_done could come up to 4094 cycles after count_start. That breaks the counter's requirement (2047 counted from count_start, R10) and the design keeps the separate register of cycles since count_start.
+
+## Fix
+
+The macro deck keeps the logic as designed and sets `.option bypass=1`, so a device whose terminal voltages did not move is not loaded again, and `tran 1n`, so that the truncation error and the sources' breakpoints set the steps up to 1 ns. Run F, with both, took 694 s for the first 3 us, 56% of run A. The bench's time limit is 120 minutes, to keep a margin for a loaded machine.
