@@ -16,7 +16,7 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/run` made in a clean clone of commit 3a53371, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. Its macro runs had not finished when this was written (doc/notes/macro-counter-time.md), so the macro's rows and the 20-seed rows come from the whole run of commit fd86d6b, before the period counter, with the same analog circuits. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/run` made in a clean clone of commit be197ed, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -40,8 +40,8 @@ The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/ru
 | x divergence over 20 seeds (mV, own row) | | 4.1 to 298.5, 8 seeds below 100 | | at least 100 |
 | replica loop phase margin (deg) | 103.7 | 106.5 | 100.5 | at least 60 |
 | duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
-| minority bits, whole macro (bits sampled) | 8 (22) | 7 (16) | 13 (29) | at least 3 |
-| macro supply current (uA) | 277.0 | 241.0 | 348.3 | at most 500 at tt |
+| minority bits, whole macro (bits sampled) | 9 (22) | 8 (17) | 12 (29) | at least 3 |
+| macro supply current (uA) | 290.95 | 252.5 | 368.0 | at most 500 at tt |
 | poker statistic, 20 blocks, model | 7.33 to 28.17 | 10.50 to 32.62 | 8.49 to 38.16 | 1.03 to 57 |
 | model sigma against the core (%) | 24.09 | | | at most 20 |
 | logic bench failures | 0 | | | 0 |
@@ -49,7 +49,7 @@ The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/ru
 
 The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow to the attractor's size, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep and two studies of a folded output, and both divergence rows stand in signoff/pending.
 
-In the run of fd86d6b the three macro runs (15 us each, KLU solver) took 21 to 22 minutes of wall time, and with the period counter in the logic netlist they ran longer than 61 minutes (doc/notes/macro-counter-time.md), started together on the eight cores beside one `make sim`. An earlier whole run with the crossings beside them took 38 to 41 minutes, so the macro's `minutes` stays 90.
+In the run of be197ed the three macro runs (15 us each, KLU solver, device bypass, steps up to 1 ns) took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, started together on the eight cores beside one `make sim`; the bench's limit is 120 minutes. The period counter's 143 cells make up most of the macro's transistors, and loading them at each iteration sets the run time (doc/notes/macro-counter-time.md). The supply current rose from 277.0 to 290.95 uA at tt with the counter's clock load, against the run of fd86d6b before it.
 
 The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. Every row held there. The duty loop's margin, 44.8 deg at ff_cold and 50.7 deg at sf before the loop gained its zero resistor, is now 84.5 to 96.4 deg at the nine crossings. The divergence held at all nine (248.7 to 402.2 mV), and the trim steps lay from 1.386 to 1.457 and from 1.305 to 1.391.
 
@@ -66,7 +66,7 @@ The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15
 
 ![macro run at tt](doc/macro_tt.png)
 
-The macro transient above (`make sim` in a clean clone, 8 minority bits of 22) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses.
+The macro transient above (`make sim` in a clean clone of be197ed, 9 minority bits of 22) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses.
 ## Ports
 
 | port | direction | function |
