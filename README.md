@@ -49,7 +49,7 @@ The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/ru
 
 The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow to the attractor's size, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep and two studies of a folded output, and both divergence rows stand in signoff/pending.
 
-In the run of be197ed the three macro runs (15 us each, KLU solver, device bypass, steps up to 1 ns) took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, started together on the eight cores beside one `make sim`; the bench's limit is 120 minutes. The period counter's 143 cells make up most of the macro's transistors, and loading them at each iteration sets the run time (doc/notes/macro-counter-time.md). The supply current rose from 277.0 to 290.95 uA at tt with the counter's clock load, against the run of fd86d6b before it.
+In the run of be197ed the three macro runs (15 us each, KLU solver, device bypass, steps up to 1 ns) took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, started together on the eight cores beside one `make sim`; the bench's limit was 120 minutes then and is 150 now, 60% over the slowest run. The period counter's 143 cells make up most of the macro's transistors, and loading them at each iteration sets the run time (doc/notes/macro-counter-time.md). The supply current rose from 277.0 to 290.95 uA at tt with the counter's clock load, against the run of fd86d6b before it.
 
 The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. Every row held there. The duty loop's margin, 44.8 deg at ff_cold and 50.7 deg at sf before the loop gained its zero resistor, is now 84.5 to 96.4 deg at the nine crossings. The divergence held at all nine (248.7 to 402.2 mV), and the trim steps lay from 1.386 to 1.457 and from 1.305 to 1.391.
 

@@ -22,6 +22,6 @@ Run G tried a counter with one count register for both the wait for the first sl
 
 ## Fix
 
-The macro deck keeps the logic as designed and sets `.option bypass=1`, so a device whose terminal voltages did not move is not loaded again, and `tran 1n`, so that the truncation error and the sources' breakpoints set the steps up to 1 ns. Run F, with both, took 694 s for the first 3 us, 56% of run A. The bench's time limit is 120 minutes, to keep a margin for a loaded machine.
+The macro deck keeps the logic as designed and sets `.option bypass=1`, so a device whose terminal voltages did not move is not loaded again, and `tran 1n`, so that the truncation error and the sources' breakpoints set the steps up to 1 ns. Run F, with both, took 694 s for the first 3 us, 56% of run A. The bench's time limit is 150 minutes, to keep a margin for a loaded machine.
 
-The first 3 us understate the whole run with steps up to 1 ns, because the truncation error allows long steps before the chaos and the ring are fully up. In the whole run of commit be197ed the three macro runs took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, on eight cores with up to twelve jobs; `make sim` in another clean clone beside it took about 88 minutes at tt. They gave 22, 17 and 29 bits with 9, 8 and 12 in the minority, and 290.95, 252.5 and 368.0 uA, against 22, 16 and 29 bits, 8, 7 and 13 in the minority and 277.0, 241.0 and 348.3 uA in the run of fd86d6b before the counter (100 ps cap, no bypass). The margin to the limit is thin (23% at ff_hot); the run time rests on the counter's transistor count, so a smaller counter is the next lever if it has to come down.
+The first 3 us understate the whole run with steps up to 1 ns, because the truncation error allows long steps before the chaos and the ring are fully up. In the whole run of commit be197ed the three macro runs took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, on eight cores with up to twelve jobs; `make sim` in another clean clone beside it took about 88 minutes at tt. They gave 22, 17 and 29 bits with 9, 8 and 12 in the minority, and 290.95, 252.5 and 368.0 uA, against 22, 16 and 29 bits, 8, 7 and 13 in the minority and 277.0, 241.0 and 348.3 uA in the run of fd86d6b before the counter (100 ps cap, no bypass). The limit was 120 minutes in that run, and is now 150 for a margin of 60% over the slowest run; the run time rests on the counter's transistor count, so a smaller counter is the next lever if it has to come down.
