@@ -58,9 +58,9 @@ A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verifica
 | run | command | commit |
 |---|---|---|
 | A | `.ci/run` in a clean clone, `signoff run signoff/sonchaos.toml` whole | be197ed |
-| C | `signoff run signoff/sonchaos_crossings.toml`, whole | fd86d6b |
+| C | the same run of `.ci/run`, `signoff run signoff/sonchaos_crossings.toml` whole | be197ed |
 
-Run A gave every figure of signoff/sonchaos.toml. Its analog circuits are those of commit fd86d6b, whose crossings run C was made before the period counter was connected; the period counter changes only the logic netlist of the macro bench.
+Run A gave every figure of signoff/sonchaos.toml and run C every figure of the crossings, whose tables in doc/crossings.md it left unchanged from the run of fd86d6b.
 
 The source column gives what was simulated. "extracted" means the chaos oscillator and the multivibrator from their extracted layouts with the bias and ring schematics, "schematic" the bias and ring schematics alone, and "model" the real-number model fitted from those blocks at the same corner. Limits are the specification's, except those marked (own), which are the project's.
 
@@ -113,7 +113,7 @@ The rows and parts below stand in signoff/pending, so no release is cut yet.
 
 ## Plots
 
-`make datasheet-png` draws the plots below from build/signoff/sonchaos, and from build/signoff/sonchaos_crossings when that run exists (scripts/datasheet_plots.tcl). The pictures here were drawn from the model and jitter files of run A, the macro run and the ring duty of run B, and the crossings of run C.
+`make datasheet-png` draws the plots below from build/signoff/sonchaos, and from build/signoff/sonchaos_crossings when that run exists (scripts/datasheet_plots.tcl). The pictures here were drawn from the files of runs A and C.
 
 ![slow frequency against trim code](datasheet_trim.png)
 
