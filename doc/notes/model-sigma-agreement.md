@@ -6,6 +6,8 @@ The first model bench at tt chose code 4 and gave a slow period sigma of 79.1 ns
 
 The 64-period windows of the model's own 20,000 periods give a sigma from 59.9 ns to 96.1 ns (5% and 95% points, median 79.0 ns), so the core's figure sits at the model's 9% point (27 of 312 windows lie below it). The scatter of 64 periods explains only part of the difference.
 
+The model's RK4 step is not the cause: with the parameters of tests/cases/model_tt.params at code 4, a 1 ns step gave a sigma of 79.05 ns and a 250 ps step 80.03 ns over 20,000 periods, at a mean of 513.3 ns in both.
+
 In a core run at tt, code 4, the differential x from 5 to 25 us has an rms of 96.8 mV and spans -197.5 to 188.7 mV. The chaos block alone, with a and b held at 1.0 V, gives 98.2 mV and -196.5 to 189.2 mV. The attractor's size is the same in both.
 
 The output pair's steering fitted from the block with a and b held at 0.8 V and 0.9 V instead of 1.0 V changed by under 4% (width 0.201 and 0.196 V against 0.194 V), so the static drain level of the pair does not explain it.
