@@ -54,9 +54,10 @@ if {[llength $streams] != $blocks} {
 set pokers [lmap bits $streams {fips::poker $bits}]
 set first [lrange $pokers 0 $binding_blocks-1]
 
-set handle [open [file join $dir periods.txt]]
-set periods [split [string trim [read $handle]] \n]
-close $handle
+if {[catch {files::slurp [file join $dir periods.txt]} text]} {
+    fail $text
+}
+set periods [split [string trim $text] \n]
 if {[llength $periods] != $sigma_periods} {
     fail "periods.txt holds [llength $periods] periods, $sigma_periods expected"
 }

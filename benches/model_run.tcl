@@ -2,6 +2,7 @@
 
 source [file join $root benches model_blocks.tcl]
 source [file join $root tcl trim.tcl]
+source [file join $root tcl files.tcl]
 
 # benches of several corners start together, so one build at a time
 file mkdir [file join $root build]
@@ -27,12 +28,10 @@ proc model_runs {name arguments} {
     for {set n 0} {$n < $index} {incr n} {
         set stem [file join $dir ${name}_model$n]
         foreach suffix {status log time} {
-            if {![file readable $stem.$suffix]} {
+            if {[catch {files::slurp $stem.$suffix} text]} {
                 fail "model run $name $n left no $stem.$suffix"
             }
-            set handle [open $stem.$suffix]
-            set $suffix [string trim [read $handle]]
-            close $handle
+            set $suffix [string trim $text]
         }
         if {$status ne "0" || ![regexp {sonchaos_model: \d+ bits} $log]} {
             fail "model run $name $n failed (exit $status): $log"

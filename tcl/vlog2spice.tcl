@@ -1,5 +1,7 @@
 # gate netlist (yosys write_verilog -noattr) to a spice netlist of kit cells
 
+source [file join [file dirname [info script]] files.tcl]
+
 namespace eval vlog2spice {
     variable supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
 }
@@ -19,12 +21,9 @@ proc vlog2spice::net_name {name} {
 }
 
 proc vlog2spice::read_subckts {path} {
-    if {![file readable $path]} {
+    if {[catch {files::slurp $path} text]} {
         error "vlog2spice: cannot read cell library $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set pins [dict create]
     foreach line [split [string map {"\n+" " "} $text] "\n"] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s+(.*)$} $line -> cell rest]} {
@@ -132,16 +131,11 @@ proc vlog2spice::main {argv} {
         error "usage: tclsh tcl/vlog2spice.tcl NETLIST.v KIT_CELLS.spice OUT.spice"
     }
     lassign $argv verilog library out
-    if {![file readable $verilog]} {
+    if {[catch {files::slurp $verilog} text]} {
         error "vlog2spice: cannot read $verilog"
     }
-    set handle [open $verilog]
-    set text [read $handle]
-    close $handle
     set spice [write_spice [parse_verilog $text] [read_subckts $library]]
-    set handle [open $out.tmp w]
-    puts -nonewline $handle "* written by tcl/vlog2spice.tcl from $verilog\n$spice"
-    close $handle
+    files::spill $out.tmp "* written by tcl/vlog2spice.tcl from $verilog\n$spice"
     file rename -force $out.tmp $out
 }
 
