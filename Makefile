@@ -70,8 +70,19 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
+# every configuration at once, the main one on every core and the others on two each; each prints when it ends
+MAIN_CORES := $(shell nproc)
+SIDE_CORES := 2
+
 signoff: logic layout model
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/verdicts
+	@pids=; for config in $(CONFIGS); do \
+		cores=$(SIDE_CORES); [ $$config = $(CONFIG) ] && cores=$(MAIN_CORES); \
+		echo "signoff run -j $$cores $$config"; \
+		( signoff run -j $$cores $$config > build/verdicts/$$(basename $$config .toml).txt 2>&1; \
+		  status=$$?; cat build/verdicts/$$(basename $$config .toml).txt; exit $$status ) & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 test: logic layout model pending signoff test-tcl
 
