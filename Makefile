@@ -92,9 +92,19 @@ sim: logic layout plot-tools
 	cat build/sim/macro_tt.txt
 	tclsh scripts/plot_macro.tcl $(MACRO_RUN) build/sim/macro_tt.txt doc/macro_tt.png
 
+# the whole crossing grid; its configuration lives in build/ so that the signoff target never runs it,
+# and the table is written whatever the verdict
+GRID := build/crossings/sonchaos_grid.toml
+GRID_RUN := build/signoff/sonchaos_grid
+GRID_CORES ?= $(shell nproc)
+
 crossings: logic layout
-	signoff run signoff/sonchaos_crossings.toml; status=$$?; \
-	tclsh scripts/crossings_table.tcl build/signoff/sonchaos_crossings doc/crossings.md || exit 1; exit $$status
+	tclsh scripts/crossings_grid.tcl $(GRID)
+	commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD -- . ':(exclude)doc/crossings.md' || commit="$$commit with local changes"; \
+	signoff run -j $(GRID_CORES) --out $(GRID_RUN) $(GRID); status=$$?; \
+	tclsh scripts/crossings_table.tcl $(GRID_RUN) $(GRID) "$$commit" doc/crossings.md || exit 1; \
+	exit $$status
 
 chaos-band: logic layout
 	tclsh scripts/chaos_band.tcl
