@@ -1,0 +1,5 @@
+# Chaos at rest at fs, 1.98 V, 85 C
+
+The start-up bench at fs, 1.98 V, 85 C with typical passives (`signoff sim` of the grid configuration on the circuit of commit 279b71c, chaos oscillator and multivibrator extracted, bias from its schematic) gave chaos_pp_mv = 1 mV against at least 100. The differential state x drifts from -82 mV at 1.9 us to -94 mV at 3 us and stays within 1 mV of -94 mV from 4 to 5 us, so the oscillator rests on an equilibrium and never reaches the attractor. The multivibrator still runs, with 8 rail-to-rail slow edges from 3 to 5 us, but nothing jitters it.
+
+None of the nine crossings run before held this point, and tt, ss_cold and ff_hot all start. The run saved x alone, so the state common mode and the load headroom at this point were not measured and the cause is not established. No fix has been made yet. The point is kept in signoff/sonchaos_crossings.toml with the start-up bench.

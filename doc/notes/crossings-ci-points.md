@@ -1,0 +1,22 @@
+# Crossings kept in CI
+
+`make crossings` runs the short benches at every point of the grid. CI runs only the points where a row once failed while tt, ss_cold and ff_hot held it, each with the shortest bench that printed the failing figure (signoff/sonchaos_crossings.toml). A failure that the three corners also showed is left to the main configuration.
+
+Points are named process, temperature and supply (ff_cold_high is ff at -20 C and 1.98 V). ss points have the resistors and capacitors high, ff points low, and tt, sf and fs points typical, except at the two points with the passives opposite. The first nine crossings were called ss_hot, ff_hot_low, ff_cold, sf, fs, ss_trim, ff_trim, ss_cold_passives_low and ff_hot_passives_high, and sf and fs were run at 1.8 V and 27 C.
+
+| point | row | failing figure | where it was recorded | kept with |
+|---|---|---|---|---|
+| fs_hot_high | startup_chaos | 1 mV, x at rest | start-up run on 279b71c (Chaos at rest at fs, 1.98 V, 85 C) | startup |
+| ff_cold_high | loop_stability | duty loop 44.8 deg | crossings tables of 9afbc15 and fd86d6b (Duty loop margin where the plant gain is high) | stability |
+| ff_cold_high | trim_step_low | 1.155, then 1.198 and 1.167 | 9afbc15, 0517663, 40b752e (Trim steps pulled by the chaos) | trim_span |
+| sf, 1.8 V, 27 C | loop_stability | duty loop 50.7 deg | 9afbc15 and fd86d6b, as above | stability |
+| ss_cold_passives_low | trim_step_low | 1.189, then 1.234 | 9afbc15, 40b752e | trim_span |
+| ss_hot_low | ring_duty | 48.7% with a 0.5/2 um trim device | fec8383 (Duty loop trim and margin) | ring |
+| ff_trim | trim_step_high | codes 7 and 15 both at 4.707 MHz, chaos periodic | 9cfc264 (Trim range at the slow trim point) | trim_span |
+| ff_hot_passives_high | trim_step_low, trim_step_high | no figure, code 0 run too short for 69 edges | 9afbc15 (Trim steps pulled by the chaos) | trim_span |
+| ss_hot_low, ss_trim | trim_step_low, trim_step_high | no figure, as above | 9afbc15 | ff_hot_passives_high, whose code 0 is the slowest |
+| ss_trim | model bench | multivibrator fit run too short | Multivibrator run too short at the ss trim point | main configuration, whose model bench fits ss_cold at this point |
+| sf, 1.8 V, 27 C | trim_step_low | 1.196 | 9afbc15, where tt also missed (1.236) | main configuration |
+| all nine | loop_stability | replica loop 49.8 to 57.7 deg | 9afbc15, where ss_cold also missed (48.1 deg) | main configuration |
+
+From the bench times (startup 20 s, stability 1.5 min, ring 3 min as measured at ss_hot_low, trim_span up to 12 min) the configuration takes about 55 CPU minutes, 48 of them in the four trim_span runs, or about 28 minutes of wall time on the two cores that the signoff target gives it.
