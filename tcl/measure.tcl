@@ -269,3 +269,108 @@ proc measure::printed {text} {
     }
     return $figures
 }
+
+proc measure::check_numbers {values} {
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+}
+
+# median of a list, the mean of the middle two for an even count
+proc measure::median {list} {
+    if {[llength $list] == 0} {
+        error "measure: median of nothing"
+    }
+    check_numbers $list
+    set sorted [lsort -real $list]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}]
+}
+
+# first time within from..to where the magnitude reaches level, interpolated;
+# empty if it never does
+proc measure::reach_time {times values level from to} {
+    check_pair $times $values
+    check_numbers $times
+    check_numbers $values
+    check_numbers [list $level $from $to]
+    if {$level <= 0} {
+        error "measure: level $level is not positive"
+    }
+    if {$from >= $to} {
+        error "measure: window $from..$to is empty"
+    }
+    set seen 0
+    set previous_t {}
+    foreach t $times v $values {
+        if {$t < $from || $t > $to} {
+            continue
+        }
+        set size [expr {abs($v)}]
+        incr seen
+        if {$size >= $level} {
+            if {$previous_t eq {}} {
+                return $t
+            }
+            return [expr {$previous_t + ($level - $previous_size) * ($t - $previous_t) / ($size - $previous_size)}]
+        }
+        set previous_t $t
+        set previous_size $size
+    }
+    if {$seen == 0} {
+        error "measure: no point between $from and $to"
+    }
+    return {}
+}
+
+# largest of ln(|value| / size) / (t - start) over from..to, the growth rate of a
+# difference that was size at start
+proc measure::largest_growth {times values start size from to} {
+    check_pair $times $values
+    check_numbers $times
+    check_numbers $values
+    check_numbers [list $start $size $from $to]
+    if {$size <= 0} {
+        error "measure: starting size $size is not positive"
+    }
+    if {$from <= $start} {
+        error "measure: window starts at $from, not after the start at $start"
+    }
+    set largest {}
+    foreach t $times v $values {
+        if {$t < $from || $t > $to || $v == 0} {
+            continue
+        }
+        set growth [expr {log(abs($v) / $size) / ($t - $start)}]
+        if {$largest eq {} || $growth > $largest} {
+            set largest $growth
+        }
+    }
+    if {$largest eq {}} {
+        error "measure: no nonzero point between $from and $to"
+    }
+    return $largest
+}
+
+# growth of a difference of size at start: ln(level / size) over the time it takes
+# to reach level within the window, and a flag that it did
+proc measure::kick_growth {times values start size level window delay} {
+    check_numbers [list $start $size $level $window $delay]
+    if {$delay <= 0 || $delay >= $window} {
+        error "measure: delay $delay is not within the window of $window"
+    }
+    set end [expr {$start + $window}]
+    set crossing [reach_time $times $values $level $start $end]
+    if {$crossing ne {}} {
+        return [list [expr {log($level / $size) / ($crossing - $start)}] 1]
+    }
+    # a difference that never reached level is rated no faster than one that reached
+    # it at the end of the window, because early excursions would read as fast growth
+    set largest [largest_growth $times $values $start $size [expr {$start + $delay}] $end]
+    return [list [expr {min($largest, log($level / $size) / $window)}] 0]
+}

@@ -183,4 +183,150 @@ test printed-none {a log without figures gives none} -body {
     measure::printed "ngspice done\nno figures here\n"
 } -result {}
 
+# a difference of size at start growing as exp(rate (t - start)), sampled every step
+proc growing {size rate start duration step} {
+    set times {}
+    set values {}
+    set points [expr {int(round($duration / $step))}]
+    for {set n 0} {$n <= $points} {incr n} {
+        set t [expr {$n * $step}]
+        lappend times $t
+        if {$t < $start} {
+            lappend values 0.0
+        } else {
+            lappend values [expr {$size * exp($rate * ($t - $start))}]
+        }
+    }
+    return [list $times $values]
+}
+
+test reach-time-exponential {1 mV growing at 1.6 per us reaches 30 mV ln 30 / 1.6 us after its start} -body {
+    lassign [growing 1e-3 1.6e6 1e-6 5e-6 2e-9] t v
+    set reached [measure::reach_time $t $v 30e-3 1e-6 5e-6]
+    list [format %.3f [expr {($reached - 1e-6) * 1e6}]] [format %.3f [expr {log(30) / (($reached - 1e-6) * 1e6)}]]
+} -result {2.126 1.600}
+
+test reach-time-double-rate {twice the rate reaches the level in half the time} -body {
+    lassign [growing 1e-3 3.2e6 1e-6 5e-6 2e-9] t v
+    format %.3f [expr {([measure::reach_time $t $v 30e-3 1e-6 5e-6] - 1e-6) * 1e6}]
+} -result 1.063
+
+test reach-time-negative {a difference of the other sign reaches the level at the same time} -body {
+    lassign [growing 1e-3 1.6e6 1e-6 5e-6 2e-9] t v
+    set negative [lmap value $v {expr {-$value}}]
+    format %.3f [expr {([measure::reach_time $t $negative 30e-3 1e-6 5e-6] - 1e-6) * 1e6}]
+} -result 2.126
+
+test reach-time-never {a difference that stays below the level gives no time} -body {
+    lassign [growing 1e-3 0.8e6 1e-6 4e-6 2e-9] t v
+    measure::reach_time $t $v 30e-3 1e-6 4e-6
+} -result {}
+
+test reach-time-window {a crossing after the window is not seen, one inside is} -body {
+    set t {0 1 2 3 4}
+    set v {0.0 0.01 0.02 0.01 0.05}
+    list [measure::reach_time $t $v 0.03 0 3] [measure::reach_time $t $v 0.03 0 4] [measure::reach_time $t $v 0.015 2 4]
+} -result {{} 3.5 2}
+
+test reach-time-empty {a window with no point fails} -body {
+    measure::reach_time {0 1 2} {0 1 2} 0.5 5 6
+} -returnCodes error -match glob -result {*no point*}
+
+test reach-time-garbled {a value that is not a number fails} -body {
+    measure::reach_time {0 1 2} {0 1 x} 0.5 0 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test reach-time-level {a level of zero fails} -body {
+    measure::reach_time {0 1 2} {0 1 2} 0 0 2
+} -returnCodes error -match glob -result {*not positive*}
+
+test largest-growth-exponential {an exponential that never reaches 30 mV grows at its own rate} -body {
+    lassign [growing 1e-3 0.8e6 1e-6 4e-6 2e-9] t v
+    format %.4f [expr {[measure::largest_growth $t $v 1e-6 1e-3 1.5e-6 4e-6] * 1e-6}]
+} -result 0.8000
+
+test largest-growth-peak {the best point wins wherever it lies} -body {
+    set t {0 1 2 3}
+    set early {0.001 0.004 0.002 0.003}
+    set late {0.001 0.002 0.002 0.027}
+    list [format %.4f [measure::largest_growth $t $early 0 0.001 1 3]] \
+        [format %.4f [measure::largest_growth $t $late 0 0.001 1 3]]
+} -result {1.3863 1.0986}
+
+test largest-growth-sign {a negative difference grows like a positive one} -body {
+    format %.4f [measure::largest_growth {0 1 2} {0.001 -0.004 0.002} 0 0.001 1 2]
+} -result 1.3863
+
+test largest-growth-delay {points before the window are left out} -body {
+    format %.4f [measure::largest_growth {0 1 2} {0.001 0.004 0.002} 0 0.001 1.5 2]
+} -result 0.3466
+
+test largest-growth-start {a window that begins at the start fails} -body {
+    measure::largest_growth {0 1 2} {0.001 0.004 0.002} 0 0.001 0 2
+} -returnCodes error -match glob -result {*not after*}
+
+test largest-growth-empty {a window with no point fails} -body {
+    measure::largest_growth {0 1 2} {0.001 0.004 0.002} 0 0.001 3 4
+} -returnCodes error -match glob -result {*no nonzero point*}
+
+test largest-growth-garbled {a garbled time fails} -body {
+    measure::largest_growth {0 1 two} {0.001 0.004 0.002} 0 0.001 1 2
+} -returnCodes error -match glob -result {*not a number*}
+
+test median-odd-orders {the middle value whatever the order} -body {
+    list [measure::median {1.1 2.9 0.4}] [measure::median {2.9 0.4 1.1}] [measure::median {0.4 1.1 2.9}]
+} -result {1.1 1.1 1.1}
+
+test median-even-orders {the mean of the middle two whatever the order, not the larger or the smaller} -body {
+    list [measure::median {3.0 1.0 2.0 8.0}] [measure::median {8.0 2.0 1.0 3.0}]
+} -result {2.5 2.5}
+
+test median-outlier {one large value does not move the median} -body {
+    measure::median {1.2 1.4 1.3 90.0 1.1}
+} -result 1.3
+
+test median-empty {the median of nothing fails} -body {
+    measure::median {}
+} -returnCodes error -match glob -result {*nothing*}
+
+test median-garbled {a value that is not a number fails} -body {
+    measure::median {1.0 nan? 2.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test kick-growth-reached {a kick growing at 1.6 per us reaches 30 mV and is rated at 1.6, twice the rate at 3.2} -body {
+    lassign [growing 1e-3 1.6e6 1e-6 5e-6 2e-9] t v
+    lassign [growing 1e-3 3.2e6 1e-6 5e-6 2e-9] t fast
+    lassign [measure::kick_growth $t $v 1e-6 1e-3 30e-3 3e-6 0.5e-6] slow_rate slow_hit
+    lassign [measure::kick_growth $t $fast 1e-6 1e-3 30e-3 3e-6 0.5e-6] fast_rate fast_hit
+    list [format %.3f [expr {$slow_rate * 1e-6}]] $slow_hit [format %.3f [expr {$fast_rate * 1e-6}]] $fast_hit
+} -result {1.600 1 3.200 1}
+
+test kick-growth-slow {a kick growing at 0.8 per us never reaches 30 mV in 3 us and keeps its own rate} -body {
+    lassign [growing 1e-3 0.8e6 1e-6 5e-6 2e-9] t v
+    lassign [measure::kick_growth $t $v 1e-6 1e-3 30e-3 3e-6 0.5e-6] rate hit
+    list [format %.3f [expr {$rate * 1e-6}]] $hit
+} -result {0.800 0}
+
+test kick-growth-excursion {an early excursion that never reaches 30 mV is rated as reaching it at the window's end} -body {
+    set t {0 0.5e-6 1e-6 2e-6 3e-6}
+    set v {0.001 0.001 0.012 0.002 0.003}
+    lassign [measure::kick_growth $t $v 0 1e-3 30e-3 3e-6 0.5e-6] rate hit
+    list [format %.4f [expr {$rate * 1e-6}]] $hit [format %.4f [expr {log(30) / 3}]]
+} -result {1.1337 0 1.1337}
+
+test kick-growth-before-delay {an excursion before the delay is left out} -body {
+    set t {0 0.2e-6 0.5e-6 1e-6 3e-6}
+    set v {0.001 0.025 0.001 0.002 0.002}
+    lassign [measure::kick_growth $t $v 0 1e-3 30e-3 3e-6 0.5e-6] rate hit
+    list [format %.4f [expr {$rate * 1e-6}]] $hit
+} -result {0.6931 0}
+
+test kick-growth-delay {a delay outside the window fails} -body {
+    measure::kick_growth {0 1 2} {0.001 0.002 0.003} 0 1e-3 30e-3 2 2
+} -returnCodes error -match glob -result {*not within*}
+
+test kick-growth-garbled {a garbled difference fails} -body {
+    measure::kick_growth {0 1 2 3} {0.001 0.002 bad 0.003} 0 1e-3 30e-3 3 0.5
+} -returnCodes error -match glob -result {*not a number*}
+
 cleanupTests
