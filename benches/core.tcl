@@ -107,6 +107,8 @@ proc core_body {name code stop {extra {}} {vectors {v(slow)}}} {
         "xcore vdd iref trim0 trim1 trim2 trim3 vg vg slow iring sonchaos_core" \
         "xringdiode iring iring 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         $extra \
+        "* klu factors the extracted blocks about a fifth faster than sparse 1.3 here" \
+        ".option klu" \
         ".control" \
         "save $vectors" \
         "tran 2n $stop uic" \
