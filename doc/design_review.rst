@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by arithmetic on the kit's model files and without simulation. A second reading of the plan added the cases C1 to C4, and the review of revision 2 added R11 to R15. Each finding below shows a failing case in the plan, the change that answers it, and the bench or run that covers it now. A finding whose covering test belongs to a part that is not built yet says so, and that part is on the pending list (signoff/pending).
+The plan was reviewed before any circuit existed, by arithmetic on the kit's model files and without simulation. A second reading of the plan added the cases C1 to C4, the review of revision 2 added R11 to R15, and the review of the drawn core and of revision 3 added D1 to D5 and R16 to R20. The findings of that last round whose covering benches are not built yet (D1, D3, D4, R17 to R19) are left out of the table until they are. Each finding below shows a failing case in the plan, the change that answers it, and the bench or run that covers it now. A finding whose covering test belongs to a part that is not built yet says so, and that part is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,23 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - medium
      - Step ratios of at least 1.24 (code 0 to 7) and 1.20 (7 to 15) as project rows; the code must reach 2.0 MHz within half a step at both trim points with a code to spare, with the trim widened to Iu (18 + code) if needed.
      - trim_span bench at every corner and both trim points (trim_step_low, trim_step_high); the jitter bench's trim search
+   * - D2
+     - At fs, 1.98 V, 85 C the chaos rests on an equilibrium (x at -94 mV, the states' common mode 0.2 to 0.3 V below VDD, the pfet loads out of saturation), and no configuration ran that point.
+     - high
+     - Every process at both supply and temperature extremes is run by `make crossings`, and the point is kept in CI's crossings configuration. The circuit fix (the states' common mode near mid-supply with 100 mV of load headroom) belongs to the chaos oscillator's revision 3 and is not built yet.
+     - startup bench at fs_hot_high in signoff/sonchaos_crossings.toml (startup_chaos, pending); every bench of the grid at every point in doc/crossings.md
+   * - D5
+     - One kick decides the divergence row, and one trajectory of a chaotic flow is a poor statistic: the same bench gave 19.6 mV at tt and 240 to 380 mV at nearby points. The model agreement compares 20,000 model periods with 64 transistor periods, whose sigma scatters by about 9%.
+     - medium
+     - The divergence bench kicks x by about 1 mV at 8 instants from 3.48 to 8.8 us (4 in a mismatch sample) and prints growth_per_us, the median over the kicks of ln 30 over the time the x difference takes to reach 30 mV. The agreement over at least 256 transistor periods belongs to the model's refit and is not built yet (model_agreement is pending).
+     - divergence bench at every corner, every point of the grid and every ss_cold seed (chaos_growth, chaos_growth_mismatch); doc/notes/chaos-growth-bench.md
+   * - R16
+     - A growth target of 4.6 per us needs a time unit 2 to 2.5 times shorter, and the one faster core measured gave 5.65 fast periods of sigma at ss_cold, under the specification's 6.
+     - high
+     - The growth row is set at 1.6 per us, ln 2 times 2.3 MHz, one fresh bit per slow period at the fastest allowed slow frequency. The sweep that chooses the time unit and the output pair's depth from growth, sigma and step ratios together belongs to the chaos oscillator's revision 3 and is not built yet.
+     - chaos_growth and chaos_growth_mismatch rows; the sweep is on the pending list (growth_sweep)
+   * - R20
+     - The full crossing grid in CI, eight-kick divergence over seeds and the macro add up to about 650 CPU minutes, over 80 minutes on eight cores.
+     - high
+     - `make crossings` runs the whole grid and records it; CI's crossings configuration keeps only the points where a row once failed, each with the shortest bench that showed it, and runs beside the main configuration. The period counter's clock is gated with the kit's clock-gate cell, and the macro's ss_cold and ff_hot runs co-simulate the logic beyond the sampler and the synchroniser's first stage.
+     - the whole `.ci/run` in a fresh clone on eight cores, timed in the README; doc/notes/crossings-ci-points.md
