@@ -67,8 +67,10 @@ proc report {lines {tag ""}} {
 }
 
 # random testbench on the RTL
+# the RTL instantiates the kit's clock gate, so both simulators read the kit's functional models
 run random_build verilator --binary --timing --timescale 1ps/1ps -Wno-fatal --build-jobs 1 \
-    --top-module logic_tb --Mdir [file join $dir verilator] -o logic_tb $rtl $random_bench
+    -DFUNCTIONAL -DUNIT_DELAY= --top-module logic_tb --Mdir [file join $dir verilator] -o logic_tb \
+    {*}$cells $rtl $random_bench
 set text [run random [file join $dir verilator logic_tb]]
 set random [summary random random_summary $text]
 set printed [testbench::failure_lines $text logic_tb]
@@ -80,7 +82,7 @@ if {$mismatches > [llength $printed]} {
 incr failures $mismatches
 
 # a run that takes too few bits or measurements proves nothing
-foreach {name least} {cycles 100000 bits 1000 counts 20 saturated 20} {
+foreach {name least} {cycles 100000 bits 1000 counts 20 saturated 20 restarts 20} {
     if {[dict get $random $name] < $least} {
         puts stderr "logic_tb: [dict get $random $name] $name, fewer than $least"
         incr failures
@@ -90,7 +92,7 @@ foreach {name least} {cycles 100000 bits 1000 counts 20 saturated 20} {
 # reset test on the mapped netlist and on the RTL
 set reset_runs [list \
     gate [list -DGATE -DFUNCTIONAL -DUNIT_DELAY=#1 {*}$cells $netlist] \
-    rtl [list $rtl]]
+    rtl [list -DFUNCTIONAL -DUNIT_DELAY=#1 {*}$cells $rtl]]
 foreach {name sources} $reset_runs {
     set image [file join $dir reset_$name.vvp]
     run reset_${name}_build iverilog -g2012 -s reset_tb -o $image {*}$sources $reset_bench

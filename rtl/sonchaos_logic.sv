@@ -17,6 +17,7 @@ module sonchaos_logic (
     logic counting, measuring;
     logic [3:0] periods;
     logic [10:0] elapsed;
+    logic counter_enable, counter_clk;
 
     // sampler: the fast ring is caught on the jittered slow edge
     always_ff @(posedge slow)
@@ -59,10 +60,22 @@ module sonchaos_logic (
                 rnd <= raw;
         end
 
+    // period counter clock
+    // the counter is clocked only while count_start or counting is high, so its devices rest between
+    // measurements and the whole-macro transient can bypass them. The counter holds its registers
+    // through this gate alone.
+    assign counter_enable = count_start | counting;
+
+    sky130_fd_sc_hd__dlclkp_1 counter_gate (
+        .CLK (clk),
+        .GATE(counter_enable),
+        .GCLK(counter_clk)
+    );
+
     // period counter
     // count runs from the first synchronised rising edge after count_start to the 16th one after it,
     // and elapsed stops a measurement 2047 cycles after count_start when slow has stopped
-    always_ff @(posedge clk or negedge rst_sync_n)
+    always_ff @(posedge counter_clk or negedge rst_sync_n)
         if (!rst_sync_n) begin
             counting   <= 1'b0;
             measuring  <= 1'b0;
@@ -77,7 +90,7 @@ module sonchaos_logic (
             elapsed    <= '0;
             count      <= '0;
             count_done <= 1'b0;
-        end else if (counting) begin
+        end else begin
             elapsed <= elapsed + 1'b1;
             if (measuring)
                 count <= count + 1'b1;

@@ -31,5 +31,8 @@ splitnets -ports
 opt_clean -purge
 stat -liberty $liberty
 check -assert
+
+# the period counter's clock gate is instantiated in the RTL and must come through as the kit cell
+select -assert-count 1 t:sky130_fd_sc_hd__dlclkp_1
 write_verilog -noattr -noexpr -nohex -nodec $out.tmp
 file rename -force $out.tmp $out

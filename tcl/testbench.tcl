@@ -25,8 +25,8 @@ proc testbench::summary {text pattern names} {
 
 proc testbench::random_summary {text} {
     testbench::summary $text \
-        {^logic_tb: (\d+) cycles checked, (\d+) bits, (\d+) counts, (\d+) saturated, (\d+) mismatches$} \
-        {cycles bits counts saturated mismatches}
+        {^logic_tb: (\d+) cycles checked, (\d+) bits, (\d+) counts, (\d+) saturated, (\d+) restarts, (\d+) mismatches$} \
+        {cycles bits counts saturated restarts mismatches}
 }
 
 proc testbench::reset_summary {text} {

@@ -20,6 +20,14 @@ x_2_ VSS VSS VDD VDD open1 q1 sky130_fd_sc_hd__conb_1
 .ends small
 }
 
+test convert-clock-gate {the kit's clock gate becomes its subcircuit with the kit's pin order} -body {
+    convert logic_clock_gate.v
+} -result {.subckt gated VDD VSS clk enable d q
+xcounter_gate clk enable VSS VSS VDD VDD gated_clk sky130_fd_sc_hd__dlclkp_1
+x_1_ gated_clk d VSS VSS VDD VDD q sky130_fd_sc_hd__dfxtp_1
+.ends gated
+}
+
 test convert-unknown-cell {a cell missing from the library fails} -body {
     convert logic_unknown_cell.v
 } -returnCodes error -match glob -result {*dfxtp_9*not in the kit library*}

@@ -61,6 +61,14 @@ module logic_tb;
     int bits = 0;
     int counts = 0;
     int saturated = 0;
+    int restarts = 0;
+
+    // the counter's gated clock must pulse exactly in the cycles where count_start or counting is high
+    bit gate_due = 0;
+    bit gate_pulsed = 0;
+
+    always @(posedge dut.counter_clk)
+        gate_pulsed = 1;
 
     // a slow rise is taken by the first stage at the next clk edge, reaches the edge detect
     // one edge later and is seen by the capture and the counter at the edge after that
@@ -75,6 +83,8 @@ module logic_tb;
         edge_index++;
         rise = running && rises_due.exists(edge_index);
 
+        gate_due = running && (count_start || (armed && !model_done));
+
         model_valid = rise;
         if (rise) begin
             model_rnd = bits_due[edge_index];
@@ -84,6 +94,8 @@ module logic_tb;
         end
 
         if (running && count_start) begin
+            if (armed && !model_done && first_edge >= 0)
+                restarts++;
             armed = 1;
             start_edge = edge_index;
             first_edge = -1;
@@ -112,17 +124,20 @@ module logic_tb;
     end
 
     // comparison, half a cycle after the model moved
-    always @(negedge clk)
+    always @(negedge clk) begin
         if (running) begin
             checks++;
-            if (rnd !== model_rnd || rnd_valid !== model_valid || count !== 11'(model_count) || count_done !== model_done) begin
+            if (rnd !== model_rnd || rnd_valid !== model_valid || count !== 11'(model_count) || count_done !== model_done
+                    || gate_pulsed !== gate_due) begin
                 failures++;
                 if (failures <= PRINT_LIMIT)
-                    $display("logic_tb: mismatch at %0t ps (edge %0d): rnd %b rnd_valid %b count %0d count_done %b, model %b %b %0d %b",
-                             $time, edge_index, rnd, rnd_valid, count, count_done,
-                             model_rnd, model_valid, model_count, model_done);
+                    $display("logic_tb: mismatch at %0t ps (edge %0d): rnd %b rnd_valid %b count %0d count_done %b gate %b, model %b %b %0d %b %b",
+                             $time, edge_index, rnd, rnd_valid, count, count_done, gate_pulsed,
+                             model_rnd, model_valid, model_count, model_done, gate_due);
             end
         end
+        gate_pulsed = 0;
+    end
 
     // slow: 300 to 3000 ns periods, 30 to 70% high, and now and then stopped for 45 to 60 us
     task automatic slow_periods();
@@ -172,8 +187,8 @@ module logic_tb;
         running = 1;
         slow_periods();
         repeat (100) @(negedge clk);
-        $display("logic_tb: %0d cycles checked, %0d bits, %0d counts, %0d saturated, %0d mismatches",
-                 checks, bits, counts, saturated, failures);
+        $display("logic_tb: %0d cycles checked, %0d bits, %0d counts, %0d saturated, %0d restarts, %0d mismatches",
+                 checks, bits, counts, saturated, restarts, failures);
         $finish;
     end
 

@@ -129,6 +129,21 @@ module reset_tb;
         if (count_done !== 1'b1 || count !== 11'd400)
             fail("count is not 400 after 16 periods of 500 ns");
 
+        // count_start half way through a measurement starts it again
+        pulse_start;
+        repeat (200) @(negedge clk);
+        checks = checks + 1;
+        if (count_done !== 1'b0 || count === 11'd0)
+            fail("no measurement under way 200 cycles after count_start");
+        pulse_start;
+        checks = checks + 1;
+        if (count_done !== 1'b0 || count !== 11'd0)
+            fail("count_start during a measurement did not clear count");
+        wait_done(2100);
+        checks = checks + 1;
+        if (count_done !== 1'b1 || count !== 11'd400 || cycles - start_cycle > 430)
+            fail("count is not 400 from the second count_start");
+
         // slow stopped low after count_start, once the count has begun
         pulse_start;
         @(posedge slow);
