@@ -17,7 +17,6 @@ module sonchaos_logic (
     logic counting, measuring;
     logic [3:0] periods;
     logic [10:0] elapsed;
-    logic counter_enable, counter_clk;
 
     // sampler: the fast ring is caught on the jittered slow edge
     always_ff @(posedge slow)
@@ -64,6 +63,8 @@ module sonchaos_logic (
     // the counter is clocked only while count_start or counting is high, so its devices rest between
     // measurements and the whole-macro transient can bypass them. The counter holds its registers
     // through this gate alone.
+    logic counter_enable, counter_clk;
+
     assign counter_enable = count_start | counting;
 
     sky130_fd_sc_hd__dlclkp_1 counter_gate (
