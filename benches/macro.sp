@@ -1,6 +1,6 @@
 * sonchaos whole macro at work
+* the macro bench adds the logic netlist for the corner
 .include ../spice/sonchaos.spice
-.include ../build/logic/sonchaos_logic.spice
 
 * supply ramp through 1 ohm
 vramp ramp 0 pwl(0 0 1u {vdd})
@@ -37,6 +37,8 @@ cdone count_done 0 5f
 .option klu bypass=1
 
 .control
+* xspice devices of a co-simulated logic would lower trtol to 1, so keep the transistor runs' 7
+set xtrtol=7
 save v(clk) v(rnd) v(rnd_valid) v(xdut.slow) v(xdut.fast) v(xdut.xchaos.x) v(xdut.xchaos.xb)
 + v(xdut.xchaos.y) v(xdut.xchaos.yb) v(xdut.xchaos.z) v(xdut.xchaos.zb) i(vramp)
 * steps set by the truncation error up to 1 ns; a 100 ps cap doubled the time points

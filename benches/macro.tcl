@@ -1,0 +1,86 @@
+source [file join [file dirname [info script]] core.tcl]
+source [file join $root tcl cosim.tcl]
+
+if {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne ""} {
+    set pdk $env(PDK_ROOT)
+} else {
+    set pdk /opt/pdk
+}
+set mapped [file join $root build logic sonchaos_logic.v]
+set transistors [file join $root build logic sonchaos_logic.spice]
+set kit [file join $pdk sky130A libs.ref sky130_fd_sc_hd verilog]
+foreach file [list $mapped $transistors] {
+    if {![file readable $file]} {
+        fail "cannot read $file; run make logic first"
+    }
+}
+
+# every kit cell of the logic comes from the netlist that signoff configured
+if {[catch {vlog2spice::read_subckts $env(SIGNOFF_NETLIST)} configured]} {
+    fail $configured
+}
+foreach line [split [files::slurp $transistors] \n] {
+    if {[regexp {^x\S+ .* (sky130_fd_sc_hd__\S+)$} $line -> cell] && ![dict exists $configured $cell]} {
+        fail "the logic uses $cell, which is not in the macro bench's cell list"
+    }
+}
+
+# the tt run keeps every device on transistors; the other corners co-simulate the logic beyond
+# the sampler and the first synchroniser stage in Icarus, to bound their run time
+if {$corner eq "tt"} {
+    set logic $transistors
+    puts "macro: logic on transistors"
+} else {
+    foreach tool {iverilog} {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not installed"
+        }
+    }
+    foreach file [list [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]] {
+        if {![file readable $file]} {
+            fail "cannot read $file"
+        }
+    }
+    if {[catch {
+        set parts [cosim::partition [files::slurp $mapped]]
+        files::spill [file join $dir digital.v] [cosim::verilog $parts]
+        files::spill [file join $dir logic_cosim.spice] \
+            [cosim::spice $parts $configured [file join $dir digital.vvp]]
+    } message]} {
+        fail $message
+    }
+    set log [file join $dir digital_build.log]
+    if {[catch {exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s [dict get $parts module]_digital \
+            -o [file join $dir digital.vvp] [file join $dir digital.v] \
+            [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v] >& $log}]} {
+        fail "iverilog failed on the digital part, see $log"
+    }
+    set logic [file join $dir logic_cosim.spice]
+    puts "macro: [llength [dict get $parts digital]] cells co-simulated in Icarus,\
+        [join [lmap instance [dict get $parts analog] {lindex $instance 0}] { and }] on transistors"
+}
+
+run_deck macro "[bench_deck macro.sp]\n.include $logic"
+
+# supply current from the run, bits and slow edges from the post script
+set figures [printed macro]
+if {![dict exists $figures idd_ua]} {
+    fail "no idd_ua in [file join $dir macro.log]"
+}
+if {[catch {exec tclsh [file join $root benches macro_post.tcl]} text]} {
+    fail "macro_post: $text"
+}
+puts $text
+set bits [measure::printed $text]
+foreach name {bits minority_bits slow_rising_edges} {
+    if {![dict exists $bits $name]} {
+        fail "macro_post printed no $name"
+    }
+}
+
+# one bit a slow rise, give or take the edges at the ends of the window
+set edges [dict get $bits slow_rising_edges]
+if {abs([dict get $bits bits] - $edges) > 1} {
+    fail "the logic took [dict get $bits bits] bits over $edges slow rising edges"
+}
+puts "idd_ua = [dict get $figures idd_ua]"
