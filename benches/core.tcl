@@ -18,6 +18,8 @@ set vdd $env(SIGNOFF_VDD)
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $dir
 
+set ngspice ngspice
+
 # slow periods count from the end of the start-up window
 set settle 5e-6
 
@@ -53,7 +55,7 @@ proc run_deck {name body {header {}}} {
     puts $handle ".end"
     close $handle
     set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck << "" >& $log} message]} {
+    if {[catch {exec {*}$::ngspice -b $deck << "" >& $log} message]} {
         fail "ngspice failed on $name (see $log): $message"
     }
     set handle [open $log]

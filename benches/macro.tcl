@@ -27,9 +27,18 @@ foreach line [split [files::slurp $transistors] \n] {
 
 # the tt run keeps every device on transistors; the other corners co-simulate the logic beyond
 # the sampler and the first synchroniser stage in Icarus, to bound their run time
+# bits count from 3 us, once slow and the chaos run; the transistor run stops after about
+# 21 slow periods at code 7 (2.2 MHz at tt), the co-simulated ones after 21 at ss_cold's 1.7 MHz
+set from 3e-6
 if {$corner eq "tt"} {
     set logic $transistors
+    set stop 12.8e-6
     puts "macro: logic on transistors"
+
+    # the longest run of the whole sign-off, kept on a whole core while the short benches share the rest
+    if {[exec id -u] == 0} {
+        set ngspice {nice -n -5 ngspice}
+    }
 } else {
     foreach tool {iverilog} {
         if {[auto_execok $tool] eq ""} {
@@ -56,18 +65,26 @@ if {$corner eq "tt"} {
         fail "iverilog failed on the digital part, see $log"
     }
     set logic [file join $dir logic_cosim.spice]
+    set stop 16e-6
     puts "macro: [llength [dict get $parts digital]] cells co-simulated in Icarus,\
         [join [lmap instance [dict get $parts analog] {lindex $instance 0}] { and }] on transistors"
 }
 
-run_deck macro "[bench_deck macro.sp]\n.include $logic"
+set deck [bench_deck macro.sp]
+set window [list "tran 1n 15u uic" "tran 1n $stop uic" "from=5u to=15u" "from=$from to=$stop"]
+foreach {was is} $window {
+    if {[string first $was $deck] < 0} {
+        fail "benches/macro.sp has no '$was'"
+    }
+}
+run_deck macro "[string map $window $deck]\n.include $logic"
 
 # supply current from the run, bits and slow edges from the post script
 set figures [printed macro]
 if {![dict exists $figures idd_ua]} {
     fail "no idd_ua in [file join $dir macro.log]"
 }
-if {[catch {exec tclsh [file join $root benches macro_post.tcl]} text]} {
+if {[catch {exec tclsh [file join $root benches macro_post.tcl] $from $stop} text]} {
     fail "macro_post: $text"
 }
 puts $text
