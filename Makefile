@@ -70,9 +70,11 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# every configuration at once, the main one on every core and the others on two each; each prints when it ends
-MAIN_CORES := $(shell nproc)
-SIDE_CORES := 2
+# every configuration at once; each prints when it ends
+# the main one takes more jobs than cores, so that the whole macro at tt, its longest run and
+# 33rd in its order, starts at once (its bench raises its priority); time-outs allow for the sharing
+MAIN_CORES := 36
+SIDE_CORES := 3
 
 signoff: logic layout model
 	@mkdir -p build/verdicts

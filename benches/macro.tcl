@@ -37,7 +37,7 @@ if {$corner eq "tt"} {
 
     # the longest run of the whole sign-off, kept on a whole core while the short benches share the rest
     if {[exec id -u] == 0} {
-        set ngspice {nice -n -5 ngspice}
+        set ngspice {nice -n -10 ngspice}
     }
 } else {
     foreach tool {iverilog} {
