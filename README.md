@@ -86,7 +86,7 @@ The macro transient above (`make sim` in a clean clone of be197ed, 9 minority bi
 
 rtl/sonchaos_logic.sv holds the sampler, the clk-domain synchronisers, the bit capture and the period counter. The sampler flip-flop takes fast on each rising edge of slow. A rising edge of slow reaches the capture at the third clk edge after it, which loads the sampled bit into rnd and asserts rnd_valid for one cycle. The slow synchroniser and the edge detect reset to 1, so a slow that is high when reset is released gives no bit.
 
-The period counter measures the trimmed slow period in clk cycles. count_start, high for one or more cycles, clears count and count_done. The first synchronised rising edge of slow after it starts the count, and the 16th edge after that stops it and asserts count_done, so count holds the clk cycles of 16 slow periods (400 at 2 MHz). If the 16th edge has not come 2047 cycles after the last cycle of count_start, count is set to 2047 and count_done is asserted. A new count_start restarts a measurement at any time.
+The period counter measures the trimmed slow period in clk cycles. count_start, high for one or more cycles, clears count and count_done. The first synchronised rising edge of slow after it starts the count, and the 16th edge after that stops it and asserts count_done, so count holds the clk cycles of 16 slow periods (400 at 2 MHz). If the 16th edge has not come 2047 cycles after the last cycle of count_start, count is set to 2047 and count_done is asserted. A new count_start restarts a measurement at any time. The counter's registers are clocked through the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1), enabled by count_start or counting, so they hold still between measurements.
 
 | register | bits | reset | function |
 |---|---|---|---|
@@ -99,9 +99,9 @@ The period counter measures the trimmed slow period in clk cycles. count_start, 
 | elapsed | 11 | 0 | cycles since count_start |
 | count, count_done | 12 | 0 | result |
 
-Yosys maps the logic to 143 cells of sky130_fd_sc_hd (37 flip-flops, 1,549 um2).
+Yosys maps the logic to 125 cells of sky130_fd_sc_hd (37 flip-flops and the clock gate, 1,456 um2).
 
-The logic bench (benches/logic.tcl) has two parts. A Verilator testbench (benches/logic/logic_tb.sv) drives the RTL with 10,000 slow periods of 300 to 3000 ns, each 30 to 70% high and one in 40 followed by a 45 to 60 us pause, a fast signal of 3.3 to 6.7 ns with 10% jitter an edge, and count_start pulses at random times. It compares rnd, rnd_valid, count and count_done with its own model in every clk cycle. An Icarus reset test (benches/logic/reset_tb.v) runs on the mapped netlist with the kit's functional cell models and on the RTL. It fails on any unknown output after reset is released, holds slow high through the release, checks one rnd_valid for each slow edge, a count of 400 for a 500 ns slow, and a count of 2047 exactly 2047 cycles after count_start when slow stops after the first edge. The bench prints the failures of both parts together. It needs `make logic` first, and run by hand (`tclsh benches/logic.tcl`) it works in build/logic_bench.
+The logic bench (benches/logic.tcl) has two parts. A Verilator testbench (benches/logic/logic_tb.sv) drives the RTL with 10,000 slow periods of 300 to 3000 ns, each 30 to 70% high and one in 40 followed by a 45 to 60 us pause, a fast signal of 3.3 to 6.7 ns with 10% jitter an edge, and count_start pulses at random times, some of them during a measurement. It compares rnd, rnd_valid, count and count_done with its own model in every clk cycle. An Icarus reset test (benches/logic/reset_tb.v) runs on the mapped netlist with the kit's functional cell models and on the RTL. It fails on any unknown output after reset is released, holds slow high through the release, checks one rnd_valid for each slow edge, a count of 400 for a 500 ns slow, and a count of 2047 exactly 2047 cycles after count_start when slow stops after the first edge. The bench prints the failures of both parts together. It needs `make logic` first, and run by hand (`tclsh benches/logic.tcl`) it works in build/logic_bench.
 
 ## Benches
 
@@ -112,11 +112,11 @@ The benches share one core deck, benches/core.cir (bias, chaos and multivibrator
 | ring | deck | bias, ring, output stage and duty loop loaded by the sampler flip-flop, 40 periods after 1.3 us of settling |
 | startup | deck | core from a 1 us supply ramp through 1 ohm, 5 us |
 | stability | command | the replica loop opened at its amplifier output (ac, core), and the duty loop opened at its amplifier (a transient for its operating point and plant gain, then ac, bias and ring); prints the lower margin |
-| divergence | command | two core runs at code 7, one with x moved by about 1 mV at 5 us |
+| divergence | command | one core run at code 7 and kicked copies of it, x moved by about 1 mV (58 nA for 10 ns) at 8 instants from 3.48 to 8.8 us (4 in a mismatch sample), each copy to 3 us after its kick; prints x_divergence_mv (the kick at 5 us, 2 to 3 us after it) and growth_per_us (median over the kicks of ln 30 over the time to 30 mV) |
 | trim_span | command | 4 + 64 slow periods at codes 0, 7 and 15 |
 | jitter | command | a ring run, the production trim search on the model fitted at 1.8 V and 27 C with the corner's models, the chosen code on transistors at that point (for the drift), then 4 + 64 slow periods at the corner at the chosen code |
 | model | command | block runs and the model's fit at the trim point and at the corner, the trim search on the model, 100 blocks of 20,000 bits at the chosen code, and at tt the transistor core for 64 periods |
-| macro | deck | whole macro with the logic netlist, 50 MHz clock through 50 ohm, 15 us |
+| macro | command | whole macro, 50 MHz clock through 50 ohm, bits from 3 us; at tt every device on transistors to 12.8 us (about 21 slow periods at code 7), at the other corners the logic beyond the sampler and the synchroniser's first stage co-simulated in Icarus (d_cosim) to 16 us |
 | logic | command, no corners | a Verilator testbench of the RTL against its own model of the logic over 10,000 random slow periods, and an Icarus reset test of the mapped netlist and the RTL |
 | flow | command | the logic through OpenROAD's stock flow to the final route, timed on the slow and fast libraries with a 5% derate; fails unless fast joins the sampler's D pin alone |
 | sign | deck | the chaos block's sign stage, x swept with y and z held (run by hand, no row) |
@@ -132,17 +132,17 @@ layout/draw.tcl draws a block from its schematic with Magic's device generators.
 
 ## Use
 
-`make sim` installs gnuplot if it is missing, builds the logic netlist and the layouts, runs the macro bench at tt and writes doc/macro_tt.png. `make test` builds everything from source, prints the pending list, runs `signoff run` on every configuration in signoff/ and runs the Tcl tests of the measurement, fitting, poker and trim code.
+`make sim` installs gnuplot if it is missing, builds the logic netlist and the layouts, runs the macro bench at tt and writes doc/macro_tt.png. `make test` builds everything from source, prints the pending list, runs `signoff run` on every configuration in signoff/, all four at once, and runs the Tcl tests of the measurement, fitting, poker, trim, co-simulation and crossings code.
 
 ```
 make sim
 make test
 ```
 
-Other targets: `make crossings` runs the crossings configuration and writes doc/crossings.md, and `make chaos-band` sweeps the chaos oscillator's a from 0.85 to 1.15 of its value at tt, ss_cold and ff_hot on the schematic. `make trim` writes the production trim table (doc/trim_table.md) from the model at every set of models that the corners and crossings use, and `make datasheet-png` draws the datasheet's plots into doc/ from the whole run in build/signoff/sonchaos (and the crossings run beside it, if there is one).
+Other targets: `make crossings` runs the short benches (startup, stability, divergence, ring, trim_span) at every point of the PVT grid that CI's corners leave out, from a configuration that scripts/crossings_grid.tcl writes into build/crossings/ (the 18 other combinations of tt, ss, ff, sf and fs with 1.62 and 1.98 V and -20 and 85 C, both trim points, and ss_cold and ff_hot with the passives opposite), and writes doc/crossings.md from that run whatever its verdict (`GRID_CORES` sets its cores), and `make chaos-band` sweeps the chaos oscillator's a from 0.85 to 1.15 of its value at tt, ss_cold and ff_hot on the schematic. `make trim` writes the production trim table (doc/trim_table.md) from the model at every set of models that the corners and crossings use, and `make datasheet-png` draws the datasheet's plots into doc/ from the whole run in build/signoff/sonchaos (and the crossings run beside it, if there is one).
 
 The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, KLayout, Yosys (with read_slang), Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the pending list is empty the verdict is SIGNOFF OPEN at best.
 
 ## Documents
 
-doc/datasheet.md is the macro's datasheet: ports, operating conditions, the trim procedure, the results by corner with their sources, the entropy statement and the open items. doc/model.md describes the real-number model and doc/trim_table.md holds the production trim table. doc/design_review.rst holds the review of the plan and of its revision 2, with the test that covers each finding. doc/chaos-band.md holds the chaos band sweep and doc/crossings.md the figures of the crossings. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.
+doc/datasheet.md is the macro's datasheet: ports, operating conditions, the trim procedure, the results by corner with their sources, the entropy statement and the open items. doc/model.md describes the real-number model and doc/trim_table.md holds the production trim table. doc/design_review.rst holds the review of the plan, of its revision 2 and of the drawn core, with the test that covers each finding. doc/chaos-band.md holds the chaos band sweep and doc/crossings.md every figure of the whole PVT grid. doc/notes/ holds a short note on each design failure met so far, with its cause and fix.
