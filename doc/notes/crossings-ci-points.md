@@ -7,6 +7,9 @@ Points are named process, temperature and supply (ff_cold_high is ff at -20 C an
 | point | row | failing figure | where it was recorded | kept with |
 |---|---|---|---|---|
 | fs_hot_high | startup_chaos | 1 mV, x at rest | start-up run on 279b71c (Chaos at rest at fs, 1.98 V, 85 C) | startup |
+| fs_hot_low | ring_duty | 48.653% | whole grid at e4c0452 | ring |
+| tt_hot_high, ss_cold_high, ss_hot_high | chaos_growth, chaos_divergence | 0.242, 1.134 and 0.819 per us; 0.4, 5 and 2.9 mV | whole grid at e4c0452 | divergence |
+| tt_cold_low, sf_hot_low, ff_hot_passives_high | chaos_divergence | 46.4, 4.8 and 98 mV, with the growth at 2.578, 2.253 and 2.263 per us | whole grid at e4c0452 | divergence |
 | ff_cold_high | loop_stability | duty loop 44.8 deg | crossings tables of 9afbc15 and fd86d6b (Duty loop margin where the plant gain is high) | stability |
 | ff_cold_high | trim_step_low | 1.155, then 1.198 and 1.167 | 9afbc15, 0517663, 40b752e (Trim steps pulled by the chaos) | trim_span |
 | sf, 1.8 V, 27 C | loop_stability | duty loop 50.7 deg | 9afbc15 and fd86d6b, as above | stability |
@@ -19,4 +22,6 @@ Points are named process, temperature and supply (ff_cold_high is ff at -20 C an
 | sf, 1.8 V, 27 C | trim_step_low | 1.196 | 9afbc15, where tt also missed (1.236) | main configuration |
 | all nine | loop_stability | replica loop 49.8 to 57.7 deg | 9afbc15, where ss_cold also missed (48.1 deg) | main configuration |
 
-From the bench times (startup 20 s, stability 1.5 min, ring 3 min as measured at ss_hot_low, trim_span up to 12 min) the configuration takes about 55 CPU minutes, 48 of them in the four trim_span runs, or about 28 minutes of wall time on the two cores that the signoff target gives it.
+With the points of the whole grid added, the configuration holds 13 points. From the bench times (startup 0.6 CPU minutes, stability 1, ring 2.3, divergence 6 to 12, trim_span about 20 at tt) it takes about 150 CPU minutes, about 100 of them in the four trim_span runs and six divergence runs.
+
+The first circuit's chaos was also periodic at both trim points and at the 85 C points of a review's runs, while ff_hot was periodic too. Those points are left to the main configuration and to the whole grid, where both trim points and every 85 C point now run the divergence bench.
