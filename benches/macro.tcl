@@ -30,10 +30,15 @@ foreach line [split [files::slurp $transistors] \n] {
 # bits count from 3 us, once slow and the chaos run; the transistor run stops after about
 # 21 slow periods at code 7 (2.2 MHz at tt), the co-simulated ones after 21 at ss_cold's 1.7 MHz
 set from 3e-6
+set options {}
 if {$corner eq "tt"} {
     set logic $transistors
-    set stop 12.8e-6
+    set stop 12.5e-6
     puts "macro: logic on transistors"
+
+    # every device is loaded at every time point, and the ring's edges set the points, so a looser
+    # step control is the only saving left for this functional run: reltol 3e-3 halves its points
+    set options ".option reltol=3e-3"
 
     # the longest run of the whole sign-off, kept on a whole core while the short benches share the rest
     if {[exec id -u] == 0} {
@@ -77,7 +82,7 @@ foreach {was is} $window {
         fail "benches/macro.sp has no '$was'"
     }
 }
-run_deck macro "[string map $window $deck]\n.include $logic"
+run_deck macro "[string map $window $deck]\n.include $logic\n$options"
 
 # supply current from the run, bits and slow edges from the post script
 set figures [printed macro]
