@@ -22,6 +22,37 @@ Run G tried a counter with one count register for both the wait for the first sl
 
 ## Fix
 
-The macro deck keeps the logic as designed and sets `.option bypass=1`, so a device whose terminal voltages did not move is not loaded again, and `tran 1n`, so that the truncation error and the sources' breakpoints set the steps up to 1 ns. Run F, with both, took 694 s for the first 3 us, 56% of run A. The bench's time limit is 150 minutes, to keep a margin for a loaded machine.
+The macro deck keeps the logic as designed and sets `.option bypass=1`, so a device whose terminal voltages did not move is not loaded again, and `tran 1n`, so that the truncation error and the sources' breakpoints set the steps up to 1 ns. Run F, with both, took 694 s for the first 3 us, 56% of run A.
 
-The first 3 us understate the whole run with steps up to 1 ns, because the truncation error allows long steps before the chaos and the ring are fully up. In the whole run of commit be197ed the three macro runs took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, on eight cores with up to twelve jobs; `make sim` in another clean clone beside it took about 88 minutes at tt. They gave 22, 17 and 29 bits with 9, 8 and 12 in the minority, and 290.95, 252.5 and 368.0 uA, against 22, 16 and 29 bits, 8, 7 and 13 in the minority and 277.0, 241.0 and 348.3 uA in the run of fd86d6b before the counter (100 ps cap, no bypass). The limit was 120 minutes in that run, and is now 150 for a margin of 60% over the slowest run; the run time rests on the counter's transistor count, so a smaller counter is the next lever if it has to come down.
+The first 3 us understate the whole run with steps up to 1 ns, because the truncation error allows long steps before the chaos and the ring are fully up. In the whole run of commit be197ed the three macro runs took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, on eight cores with up to twelve jobs; `make sim` in another clean clone beside it took about 88 minutes at tt. They gave 22, 17 and 29 bits with 9, 8 and 12 in the minority, and 290.95, 252.5 and 368.0 uA, against 22, 16 and 29 bits, 8, 7 and 13 in the minority and 277.0, 241.0 and 348.3 uA in the run of fd86d6b before the counter (100 ps cap, no bypass).
+
+## Clock gate
+
+The period counter's registers are now clocked through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1), enabled while count_start or counting is high. The counter no longer needs its own hold logic, and the logic maps to 125 cells (37 flip-flops and the gate, 1,654 transistors, 1,456 um2). The macro deck holds count_start low, so after reset the counter's 29 flip-flops and their logic rest for the whole run.
+
+Runs H to K were made on the machine of the whole runs below, one thread each, with `rusage all` after the transient. H and I are the macro deck cut to its first 3 us. J and K are the logic alone for 3 us with an ideal supply, clk running, slow at 2 MHz and count_start low.
+
+| run | logic | time points | iterations | device load (s) | CPU (s) |
+|---|---|---|---|---|---|
+| H | 143 cells, counter on clk (as run F) | 17,230 | 104,754 | 818 | 1,144 |
+| I | 125 cells, counter gated | 17,159 | 103,253 | 844 | 1,191 |
+| J | logic alone, 125 cells, counter gated | 18,785 | 78,279 | 430 | 651 |
+| K | logic alone, 143 cells, counter on clk | 18,747 | 77,394 | 500 | 752 |
+
+Run H has exactly the time points and iterations of run F and took 1.65 times its CPU time, so this machine is that much slower than the one of runs A to G. In the macro the gate saved nothing (I against H). On the logic alone it saved 13% (J against K, with K run beside a whole CI run). The counter at rest still costs most of its devices' load, and the gated logic alone took more than half of run I's CPU time.
+
+## Co-simulated logic at ss_cold and ff_hot
+
+The macro bench (benches/macro.tcl) keeps every device on transistors at tt. At the other corners it keeps the sampler flip-flop and the first stage of the slow synchroniser as kit cells on transistors and runs the other 123 cells of the mapped netlist in Icarus through ngspice's d_cosim (tcl/cosim.tcl). Icarus uses the kit's functional cell models with a 1 ns clock-to-output delay in every flip-flop. The bridges switch at VDD/2, in 1 ps into the logic and with 100 ps edges out of it, so the transistor flip-flop's clock-to-output delay keeps the synchroniser's order. ngspice lowers trtol from 7 to 1 when an XSPICE device is present, so the deck sets `xtrtol=7` to keep the step control of the transistor runs. The bench fails if the bits differ from the slow rising edges of the window by more than one. The supply current of a co-simulated run leaves out the current of the 123 digital cells.
+
+The three whole runs below were made with `signoff sim` on one thread each, on a machine shared with three to ten other simulations. The CPU minutes are those of the signoff command, with the extraction of the drawn blocks and the Icarus build.
+
+| corner | logic | CPU minutes | wall time | bits | minority bits | slow rising edges | supply current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | transistors, counter gated | 122.5 | 2:02:41 | 22 | 3 | 22 | 278.18 |
+| ss_cold | co-simulated | 20.3 | 0:20:44 | 17 | 8 | 16 | 238.75 |
+| ff_hot | co-simulated | 29.4 | 0:30:18 | 29 | 14 | 30 | 346.26 |
+
+At tt the sampled bits were 1111111111111111110001, three in the minority against nine in the run of be197ed, which met the row's least of 3 exactly. The supply current at tt fell from 290.95 uA at be197ed to 278.18 uA with the counter's clock gated.
+
+The tt run took 122.5 CPU minutes against the 40 that the plan allows, and alone it is longer than the 75 minutes of wall time that CI aims at. The co-simulation brought ss_cold and ff_hot to 20 and 29 minutes. The bench's time limit is 185 minutes, 1.5 times the tt run's wall time.
