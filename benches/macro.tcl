@@ -31,10 +31,8 @@ if {$corner eq "tt"} {
     set logic $transistors
     puts "macro: logic on transistors"
 } else {
-    foreach tool {iverilog} {
-        if {[auto_execok $tool] eq ""} {
-            fail "$tool is not installed"
-        }
+    if {[auto_execok iverilog] eq ""} {
+        fail "iverilog is not installed"
     }
     foreach file [list [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]] {
         if {![file readable $file]} {

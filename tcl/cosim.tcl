@@ -1,5 +1,4 @@
-# the mapped logic split for a co-simulation: the sampler and the first stage of the slow
-# synchroniser stay kit cells on transistors, the rest runs in Icarus through ngspice's d_cosim
+# the mapped logic split for ngspice's d_cosim, with the sampler and the first synchroniser stage on transistors
 
 source [file join [file dirname [info script]] netlist.tcl]
 source [file join [file dirname [info script]] vlog2spice.tcl]
