@@ -16,19 +16,19 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/run` made in a clean clone of commit be197ed, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from a whole `.ci/run` in a clean clone of commit b3b034e, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The whole macro at tt in that run was stopped and is reported from its own run of the same bench (`signoff sim signoff/sonchaos.toml macro --corner tt`) at the commit after it, which gave that run reltol 3e-3 and a stop at 12.5 us. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | trim code chosen on the model at 1.8 V, 27 C | 4 | 10 | 0 | |
-| slow mean frequency, trimmed (MHz) | 1.869 | 1.946 | 2.065 | 1.7 to 2.3 |
-| slow mean frequency at code 7 (MHz) | 2.213 | 1.677 | 2.988 | printed |
-| drift with the code held (%) | 0.96 | -0.43 | 0.10 | within 9 (plan) |
-| slow period sigma (% of the period) | 11.9 | 11.0 | 16.4 | 12 to 20 at tt (plan) |
-| code 7 over code 0, 64 periods each (own row) | 1.420 | 1.446 | 1.443 | 1.24 to 1.50 |
-| code 15 over code 7, 64 periods each (own row) | 1.347 | 1.359 | 1.313 | 1.20 to 1.45 |
-| slow period sigma (fast periods) | 12.10 | 8.98 | 15.47 | at least 6 |
-| fast to slow ratio | 101.7 | 81.9 | 94.5 | at least 50 (stretch 75 at tt) |
+| slow mean frequency, trimmed (MHz) | 1.886 | 1.914 | 2.092 | 1.7 to 2.3 |
+| slow mean frequency at code 7 (MHz) | 2.185 | 1.679 | 3.104 | printed |
+| drift with the code held (%) | -0.66 | -0.61 | -0.46 | within 9 (plan) |
+| slow period sigma (% of the period) | 13.4 | 9.2 | 16.7 | 12 to 20 at tt (plan) |
+| code 7 over code 0, 64 periods each (own row) | 1.391 | 1.422 | 1.429 | 1.24 to 1.50 |
+| code 15 over code 7, 64 periods each (own row) | 1.365 | 1.362 | 1.272 | 1.20 to 1.45 |
+| slow period sigma (fast periods) | 13.48 | 7.69 | 15.53 | at least 6 |
+| fast to slow ratio | 100.8 | 83.3 | 93.2 | at least 50 (stretch 75 at tt) |
 | ring frequency (MHz, own row) | 190.0 | 159.4 | 195.1 | 150 to 300 |
 | ring duty at the sampler D pin (%) | 50.102 | 50.082 | 50.119 | 49 to 51 |
 | ring duty over 20 seeds (%) | | 49.81 to 50.40 | | 49 to 51 |
@@ -36,31 +36,54 @@ The figures below come from the `signoff run signoff/sonchaos.toml` that `.ci/ru
 | chaos x peak to peak over 20 seeds (mV, own row) | | 122.5 to 329.3 | | at least 100 |
 | rail-to-rail slow edges, 3 to 5 us | 9 | 7 | 12 | at least 2 |
 | rail-to-rail slow edges over 20 seeds (own row) | | 5 to 9 | | at least 2 |
-| x divergence after a 1 mV kick (mV, own row) | 19.6 | 48.6 | 427.4 | at least 100 |
-| x divergence over 20 seeds (mV, own row) | | 4.1 to 298.5, 8 seeds below 100 | | at least 100 |
+| chaos growth, median of 8 kicks (1/us, own row) | 2.267 | 1.333 | 2.295 | at least 1.6 |
+| chaos growth over 20 seeds, 4 kicks each (1/us, own row) | | 1.07 to 3.255, 5 seeds below 1.6 | | at least 1.6 |
+| x divergence after the 1 mV kick at 5 us (mV, own row) | 365.7 | 22.9 | 124.8 | at least 100 |
+| x divergence over 20 seeds (mV, own row) | | 6.0 to 282.5, 8 seeds below 100 | | at least 100 |
 | replica loop phase margin (deg) | 103.7 | 106.5 | 100.5 | at least 60 |
 | duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
-| minority bits, whole macro (bits sampled) | 9 (22) | 8 (17) | 12 (29) | at least 3 |
-| macro supply current (uA) | 290.95 | 252.5 | 368.0 | at most 500 at tt |
+| minority bits, whole macro (bits sampled) | MACRO_TT_BITS | 10 (22) | 19 (39) | at least 3 |
+| macro supply current (uA) | MACRO_TT_IDD | 238.8 | 346.3 | at most 500 at tt |
 | poker statistic, 20 blocks, model | 7.33 to 28.17 | 10.50 to 32.62 | 8.49 to 38.16 | 1.03 to 57 |
-| model sigma against the core (%) | 24.09 | | | at most 20 |
+| model sigma against the core (%) | 11.47 | | | at most 20 |
 | logic bench failures | 0 | | | 0 |
-| flow setup and hold slack (ns), violations | 13.30, 0.094, 0 | | | at least 0, 0 |
+| flow setup and hold slack (ns), violations | 12.888, 0.0842, 0 | | | at least 0, 0 |
 
-The chaos is lost at tt and ss_cold in the extracted core: x still swings, but a kick of 1 mV does not grow to the attractor's size, and the trim steps come close to the current ratios. With the chaos oscillator's schematic the same core diverges by 294.1, 206.8 and 376.0 mV. doc/notes/chaos-divergence-extracted.md holds the output pair sweep and two studies of a folded output, and both divergence rows stand in signoff/pending.
+The macro's ss_cold and ff_hot runs co-simulate the 123 cells of the logic beyond the sampler flop and the synchroniser's first stage in Icarus, so their supply currents leave out the logic's; the supply current row is judged at tt, where every device is on transistors.
 
-In the run of be197ed the three macro runs (15 us each, KLU solver, device bypass, steps up to 1 ns) took 89.7, 74.1 and 92.8 minutes of wall time at tt, ss_cold and ff_hot, started together on the eight cores beside one `make sim`; the bench's limit was 120 minutes then and is 150 now, 60% over the slowest run. The period counter's 143 cells make up most of the macro's transistors, and loading them at each iteration sets the run time (doc/notes/macro-counter-time.md). The supply current rose from 277.0 to 290.95 uA at tt with the counter's clock load, against the run of fd86d6b before it.
+The chaos is too slow at ss_cold: a 1 mV kick of x needs more than 2 us to reach 30 mV at half of the kicks, and 5 of 20 mismatch seeds grow more slowly than 1.6 per us, one fresh bit per slow period at 2.3 MHz. The growth bench replaced the single kick, whose figure moved from 154.1 to 23.9 mV at ss_cold when only the time steps before the kick changed (doc/notes/chaos-growth-bench.md). Both growth rows and both divergence rows stand in signoff/pending, and the fix belongs to the chaos oscillator's revision 3.
 
-The open rows stand in signoff/pending with their figures and reasons. The nine crossings (ss 1.62 V 85 C, ff 1.62 V 85 C, ff 1.98 V -20 C, sf, fs, both trim points, and ss_cold and ff_hot with the passives opposite) are run whole by signoff/sonchaos_crossings.toml, and every figure of that run is in doc/crossings.md. Every row held there. The duty loop's margin, 44.8 deg at ff_cold and 50.7 deg at sf before the loop gained its zero resistor, is now 84.5 to 96.4 deg at the nine crossings. The divergence held at all nine (248.7 to 402.2 mV), and the trim steps lay from 1.386 to 1.457 and from 1.305 to 1.391.
+The model's slow period sigma agreed with the core's within 11.47% at tt in this run, against 24.09% before. The model is unchanged; the core's sigma over its 64 periods moved from 63.71 to 70.92 ns when the core runs moved to the KLU solver, a scatter of one 64-period window that the agreement over 256 periods of the plan is meant to remove.
 
-The two drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, whose benches simulate the extracted netlists:
+## Run times
+
+One `.ci/run` at b3b034e took 98 minutes of wall time on 8 cores with its macro run at tt stopped: 81 minutes for the main configuration's rows and 15 for its faults, with the other three configurations beside it. The whole macro at tt sets the time. Every device is loaded at every time point, whose spacing the ring's edges set, so the gated counter clock saved nothing (1,191 s against 1,144 s for the first 3 us), and the run took 122.5 CPU minutes at the default reltol with a stop at 15 us (doc/notes/macro-counter-time.md). It now runs at reltol 3e-3 to 12.5 us and starts at once on a raised priority. The CI therefore takes more than the plan's 75 minutes, and the row ci_time stands in signoff/pending.
+
+| bench | CPU time of one run at tt | notes |
+|---|---|---|
+| ring | 136 s | |
+| startup | 34 s | |
+| stability | 56 s | |
+| divergence | 516 s | 8 kicks; a mismatch seed with 4 kicks about 240 s |
+| trim_span | 1,234 s | sparse solver, before the core runs moved to KLU |
+| jitter | 904 s | sparse solver, as above |
+| model | 903 s | |
+| macro | MACRO_TT_CPU | reltol 3e-3, 12.5 us; 20.3 and 29.4 CPU minutes co-simulated at ss_cold and ff_hot in 15 us runs |
+| logic | 35 s | no corners |
+| flow | 266 s | no corners, up to two threads |
+
+The times above were measured one bench at a time beside other work on the 8 cores, so a loaded machine may take longer. `make test` runs the whole CI's content, about 100 minutes on 8 cores. `make sim` builds the logic and the layouts (about one minute) and runs the macro at tt (MACRO_TT_WALL of wall time on one core).
+
+`make crossings` at e4c0452 ran startup, stability, divergence and ring at all 22 points in about 55 minutes on six cores; its trim_span runs were stopped, and doc/crossings.md lists them as printing no figure (pending as grid_trim_span). The grid found the chaos at rest or barely growing at 1.98 V and 85 C (fs 1 mV peak to peak, tt 0.242 per us, ss 0.819 per us) and at ss, 1.98 V, -20 C (1.134 per us), single kicks under 100 mV at three more points whose growth held, and a duty of 48.653% at fs, 1.62 V, 85 C. Each of those points is kept in CI's crossings configuration with the shortest bench that shows it, as are the points where a row failed before (doc/notes/crossings-ci-points.md), and each failing row stands in signoff/pending.
+
+The two drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, whose benches simulate the extracted netlists (same run):
 
 | block | area | block bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | sonchaos_chaos | 46,356 um2 | x peak to peak, bench currents (mV) | 339.7 | 276.4 | 434.8 |
 | sonchaos_mvib | 19,921 um2 | frequency, bench currents of code 7 (MHz) | 2.370 | 1.798 | 3.252 |
 
-The logic's flow bench (`signoff sim signoff/sonchaos.toml flow --corner tt`, ahead of the next whole run) routes 38 cells on a 100 by 100 um die in 45 s of wall time on two cores. Worst setup slack is 14.121 ns on the slow library (ss, -40 C, 1.60 V) and worst hold slack 0.145 ns on the fast one (ff, -40 C, 1.95 V), both with the 5% derate, and the route has no DRC, antenna or unrouted-net violation. The routed netlist joins fast to the sampler's D pin with no other cell on the net.
+The logic's flow bench routes the gated logic (187 cells with the flow's own) with a worst setup slack of 12.888 ns on the slow library and a worst hold slack of 0.0842 ns on the fast one, a removal check on the gated flip-flops, both with the 5% derate, and no DRC, antenna or unrouted-net violation. The routed netlist joins fast to the sampler's D pin with no other cell on the net.
 
 The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15.1% and 13.0% of its step at tt, ss_cold and ff_hot, above the 10% of the plan. The chaos band sweep (doc/chaos-band.md) was made on the schematic with the earlier output pair and multivibrator, and held 20 of its 21 points.
 
