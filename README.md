@@ -42,8 +42,8 @@ The figures below come from a whole `.ci/run` in a clean clone of commit b3b034e
 | x divergence over 20 seeds (mV, own row) | | 6.0 to 282.5, 8 seeds below 100 | | at least 100 |
 | replica loop phase margin (deg) | 103.7 | 106.5 | 100.5 | at least 60 |
 | duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
-| minority bits, whole macro (bits sampled) | MACRO_TT_BITS | 10 (22) | 19 (39) | at least 3 |
-| macro supply current (uA) | MACRO_TT_IDD | 238.8 | 346.3 | at most 500 at tt |
+| minority bits, whole macro (bits sampled) | 7 (20) | 10 (22) | 19 (39) | at least 3 |
+| macro supply current (uA) | 275.99 | 238.8 | 346.3 | at most 500 at tt |
 | poker statistic, 20 blocks, model | 7.33 to 28.17 | 10.50 to 32.62 | 8.49 to 38.16 | 1.03 to 57 |
 | model sigma against the core (%) | 11.47 | | | at most 20 |
 | logic bench failures | 0 | | | 0 |
@@ -68,11 +68,11 @@ One `.ci/run` at b3b034e took 98 minutes of wall time on 8 cores with its macro 
 | trim_span | 1,234 s | sparse solver, before the core runs moved to KLU |
 | jitter | 904 s | sparse solver, as above |
 | model | 903 s | |
-| macro | MACRO_TT_CPU | reltol 3e-3, 12.5 us; 20.3 and 29.4 CPU minutes co-simulated at ss_cold and ff_hot in 15 us runs |
+| macro | 76.2 min | reltol 3e-3, 12.5 us; 20.3 and 29.4 CPU minutes co-simulated at ss_cold and ff_hot in 15 us runs |
 | logic | 35 s | no corners |
 | flow | 266 s | no corners, up to two threads |
 
-The times above were measured one bench at a time beside other work on the 8 cores, so a loaded machine may take longer. `make test` runs the whole CI's content, about 100 minutes on 8 cores. `make sim` builds the logic and the layouts (about one minute) and runs the macro at tt (MACRO_TT_WALL of wall time on one core).
+The times above were measured one bench at a time beside other work on the 8 cores, so a loaded machine may take longer. `make test` runs the whole CI's content, about 100 minutes on 8 cores. `make sim` builds the logic and the layouts (about one minute) and runs the macro at tt (77 minutes of wall time on one raised-priority core in the run above).
 
 `make crossings` at e4c0452 ran startup, stability, divergence and ring at all 22 points in about 55 minutes on six cores; its trim_span runs were stopped, and doc/crossings.md lists them as printing no figure (pending as grid_trim_span). The grid found the chaos at rest or barely growing at 1.98 V and 85 C (fs 1 mV peak to peak, tt 0.242 per us, ss 0.819 per us) and at ss, 1.98 V, -20 C (1.134 per us), single kicks under 100 mV at three more points whose growth held, and a duty of 48.653% at fs, 1.62 V, 85 C. Each of those points is kept in CI's crossings configuration with the shortest bench that shows it, as are the points where a row failed before (doc/notes/crossings-ci-points.md), and each failing row stands in signoff/pending.
 
