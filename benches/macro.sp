@@ -2,9 +2,9 @@
 * the macro bench adds the logic netlist for the corner
 .include ../spice/sonchaos.spice
 
-* supply ramp through 1 ohm
-vramp ramp 0 pwl(0 0 1u {vdd})
-rsupply ramp vdd 1
+* supply ramp, ideal: a resistor in series moves every idle device's terminals at each ring edge,
+* so bypass could not skip them (a 1 ohm source took 30% more device load)
+vramp vdd 0 pwl(0 0 1u {vdd})
 
 * reference, 10 uA of 10 Mohm
 iref vdd iref 10u

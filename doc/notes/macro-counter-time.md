@@ -62,3 +62,17 @@ The tt run took 122.5 CPU minutes against the 40 that the plan allows, and alone
 The bits now count from 3 us, once slow and the chaos run, and the tt run stops at 12.5 us, about 21 slow periods at code 7; the co-simulated runs stop at 16 us. A copy of the 3 us cut with `.option reltol=3e-3` took 6,991 time points against 12,762 and 907 s of CPU against 1,144 to 1,191 s, since the iterations fell by only 17%. The tt run takes that setting: it is a functional run, and the figures that rest on accuracy (duty, period sigma, growth) come from their own benches at the default. Through the command bench (`signoff sim signoff/sonchaos.toml macro --corner tt`, raised priority, beside a whole CI run) it took 76.2 CPU minutes and 77 minutes of wall time, and gave 20 bits with 7 in the minority and 275.99 uA.
 
 A run at the default reltol with a stop at 12.8 us started in that CI run at once, on a raised priority, and had used 36.5 CPU minutes after 39 minutes of wall time when it was stopped for the run above. Without it the CI run took 98 minutes (81 for the main configuration's rows with 36 jobs on the 8 cores, 15 for its faults), so CI is still longer than the plan's 75 minutes, and ci_time stands in signoff/pending.
+
+## Ideal supply at tt
+
+The macro deck fed the macro through 1 ohm from the ramp source, so every ring edge moved the supply node of the whole logic by a few millivolts, and bypass had to load each resting device again. Copies of the tt deck (reltol 3e-3) cut to the first 4 us were run side by side on one thread each, with `rusage all`:
+
+| run | supply | integration | time points | iterations | device load (s) | analysis (s) |
+|---|---|---|---|---|---|---|
+| L | ramp through 1 ohm | trapezoidal | 10,396 | 126,042 | 677.8 | 897.0 |
+| M | ramp, ideal | trapezoidal | 10,576 | 129,562 | 482.1 | 692.3 |
+| N | ramp, ideal | gear | 20,742 | 159,299 | 572.1 | 854.0 |
+
+The ideal ramp (M) took 23% less time than L with the same points and iterations, so the deck now ramps the supply pin itself; gear integration doubled the points (N). The supply current is still read from the ramp source. On a 6 us core run (core benches' deck at tt) the ideal ramp with bypass saved only 12% (7.51 to 6.64 s), so the core benches keep their deck and the figures of their chaotic runs.
+
+With the ideal ramp the whole tt run (`signoff sim signoff/sonchaos.toml macro --corner tt --samples 0 -j 1`, beside seven other bench runs) gave 20 bits with 4 in the minority and 276.24 uA. A whole `.ci/run` with this deck has not been run yet.
