@@ -65,7 +65,7 @@ A run at the default reltol with a stop at 12.8 us started in that CI run at onc
 
 ## Ideal supply at tt
 
-The macro deck fed the macro through 1 ohm from the ramp source, so every ring edge moved the supply node of the whole logic by a few millivolts, and bypass had to load each resting device again. Copies of the tt deck (reltol 3e-3) cut to the first 4 us were run side by side on one thread each, with `rusage all`:
+The macro deck fed the macro through 1 ohm from the ramp source, so the supply node of the whole logic could move with each current pulse of the ring, which keeps bypass from skipping resting devices (the node's movement was not measured). Copies of the tt deck (reltol 3e-3) cut to the first 4 us were run side by side on one thread each, with `rusage all`:
 
 | run | supply | integration | time points | iterations | device load (s) | analysis (s) |
 |---|---|---|---|---|---|---|
@@ -75,4 +75,4 @@ The macro deck fed the macro through 1 ohm from the ramp source, so every ring e
 
 The ideal ramp (M) took 23% less time than L with the same points and iterations, so the deck now ramps the supply pin itself; gear integration doubled the points (N). The supply current is still read from the ramp source. On a 6 us core run (core benches' deck at tt) the ideal ramp with bypass saved only 12% (7.51 to 6.64 s), so the core benches keep their deck and the figures of their chaotic runs.
 
-With the ideal ramp the whole tt run (`signoff sim signoff/sonchaos.toml macro --corner tt --samples 0 -j 1`, beside seven other bench runs) gave 20 bits with 4 in the minority and 276.24 uA. A whole `.ci/run` with this deck has not been run yet.
+With the ideal ramp the whole tt run (`signoff sim signoff/sonchaos.toml macro --corner tt --samples 0 -j 1`, beside seven other bench runs) gave 20 bits with 4 in the minority and 276.24 uA. A whole `.ci/run` with this deck has not been run yet, nor have the co-simulated runs at ss_cold and ff_hot, which use the same deck.
