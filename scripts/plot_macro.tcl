@@ -45,7 +45,7 @@ plot "@DATA@" every 20 using ($1 > 5e-6 ? $6 : 1/0):7 with lines lw 0.5 lc rgb "
 set title "jittered slow output"
 set xlabel "time (us)"
 set ylabel "slow (V)"
-set xrange [5:15]
+set xrange [5:*]
 plot "@DATA@" every 4 using ($1*1e6):5 with lines lc rgb "#7f3f00"
 set title "captured bits: rnd (line), rnd_valid pulses (marks)"
 set yrange [-0.2:2.1]

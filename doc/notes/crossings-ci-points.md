@@ -16,12 +16,13 @@ Points are named process, temperature and supply (ff_cold_high is ff at -20 C an
 | ss_cold_passives_low | trim_step_low | 1.189, then 1.234 | 9afbc15, 40b752e | trim_span |
 | ss_hot_low | ring_duty | 48.7% with a 0.5/2 um trim device | fec8383 (Duty loop trim and margin) | ring |
 | ff_trim | trim_step_high | codes 7 and 15 both at 4.707 MHz, chaos periodic | 9cfc264 (Trim range at the slow trim point) | trim_span |
+| ff_hot_low | trim_step_low | 1.5015 | whole grid at 9594134 | trim_span |
 | ff_hot_passives_high | trim_step_low, trim_step_high | no figure, code 0 run too short for 69 edges | 9afbc15 (Trim steps pulled by the chaos) | trim_span |
 | ss_hot_low, ss_trim | trim_step_low, trim_step_high | no figure, as above | 9afbc15 | ff_hot_passives_high, whose code 0 is the slowest |
 | ss_trim | model bench | multivibrator fit run too short | Multivibrator run too short at the ss trim point | main configuration, whose model bench fits ss_cold at this point |
 | sf, 1.8 V, 27 C | trim_step_low | 1.196 | 9afbc15, where tt also missed (1.236) | main configuration |
 | all nine | loop_stability | replica loop 49.8 to 57.7 deg | 9afbc15, where ss_cold also missed (48.1 deg) | main configuration |
 
-With the points of the whole grid added, the configuration holds 13 points. From the bench times (startup 0.6 CPU minutes, stability 1, ring 2.3, divergence 6 to 12, trim_span about 20 at tt) it takes about 150 CPU minutes, about 100 of them in the four trim_span runs and six divergence runs.
+With the points of the whole grid added, the configuration holds 14 points. From the bench times (startup 0.6 CPU minutes, stability 1, ring 2.3, divergence 6 to 12, trim_span about 20 at tt) it takes about 150 CPU minutes, about 100 of them in the four trim_span runs and six divergence runs.
 
 The first circuit's chaos was also periodic at both trim points and at the 85 C points of a review's runs, while ff_hot was periodic too. Those points are left to the main configuration and to the whole grid, where both trim points and every 85 C point now run the divergence bench.

@@ -78,3 +78,5 @@ A third attempt, made as a study and not adopted, doubled the transconductance o
 ## Status
 
 A smaller depth shrinks the pull but does not remove it, and the depth that the period sigma needs at tt leaves ff_cold outside the low step with either pair, and ff_hot near a limit of one step or the other. The remedy is to take the scroll cycle out of the trim range at every corner, with a chaos time unit several times shorter than now, so that a half period spans several scroll changes at the highest code and corner, with a deeper output pair to hold the period sigma, which has not been tried. That asks for more transconductance in the chaos block, because the wiring already makes up much of the 0.3 pF on each state, and the chaos band and the divergence figures must then be measured again.
+
+The whole grid of `make crossings` at 9594134 (output pair at w=1 l=0.5, extracted core) gave trim_step_low from 1.3533 to 1.5015 and trim_step_high from 1.2996 to 1.4309 over its 22 points. ff at 1.62 V and 85 C is over the low step's 1.50 with 1.5015 (1.9845, 2.9797 and 3.8723 MHz at codes 0, 7 and 15), where the pair at w=2 l=1 had given 1.357. It is kept in CI's crossings with the trim_span bench and stands in signoff/pending.
