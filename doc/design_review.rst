@@ -126,4 +126,4 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - The full crossing grid in CI, eight-kick divergence over seeds and the macro add up to about 650 CPU minutes, over 80 minutes on eight cores.
      - high
      - `make crossings` runs the whole grid and records it; CI's crossings configuration keeps only the points where a row once failed, each with the shortest bench that showed it, and runs beside the main configuration. The period counter's clock is gated with the kit's clock-gate cell, and the macro's ss_cold and ff_hot runs co-simulate the logic beyond the sampler and the synchroniser's first stage.
-     - the whole `.ci/run` in a fresh clone on eight cores, timed in the README: 98 minutes at b3b034e with its tt macro stopped, so the 75 minutes are not met (ci_time pending). The gated clock saved nothing, because every device is loaded at every time point; the tt macro took 122.5 CPU minutes, and 76.2 at reltol 3e-3 to 12.5 us (doc/notes/macro-counter-time.md); doc/notes/crossings-ci-points.md
+     - the whole `.ci/run` in a fresh clone on eight cores, timed in the README: 47.5 minutes at 2d4d6c4, with the tt macro on transistors (32.6 CPU minutes at reltol 3e-3 to 12.5 us with an ideal supply ramp) and the crossings configuration of 14 points beside the main one. The gated clock alone saved nothing, because every device is loaded at every time point (doc/notes/macro-counter-time.md); doc/notes/crossings-ci-points.md

@@ -16,7 +16,7 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-The figures below come from a whole `.ci/run` in a clean clone of commit b3b034e, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics. The whole macro at tt in that run was stopped and is reported from its own run of the same bench (`signoff sim signoff/sonchaos.toml macro --corner tt`) at the commit after it, which gave that run reltol 3e-3 and a stop at 12.5 us. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from a whole `.ci/run` in a clean clone of commit 2d4d6c4, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics, and the whole macro at tt on transistors. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -42,8 +42,8 @@ The figures below come from a whole `.ci/run` in a clean clone of commit b3b034e
 | x divergence over 20 seeds (mV, own row) | | 6.0 to 282.5, 8 seeds below 100 | | at least 100 |
 | replica loop phase margin (deg) | 103.7 | 106.5 | 100.5 | at least 60 |
 | duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
-| minority bits, whole macro (bits sampled) | 7 (20) | 10 (22) | 19 (39) | at least 3 |
-| macro supply current (uA) | 275.99 | 238.8 | 346.3 | at most 500 at tt |
+| minority bits, whole macro (bits sampled) | 4 (20) | 10 (22) | 17 (38) | at least 3 |
+| macro supply current (uA) | 276.24 | 238.4 | 345.7 | at most 500 at tt |
 | poker statistic, 20 blocks, model | 7.33 to 28.17 | 10.50 to 32.62 | 8.49 to 38.16 | 1.03 to 57 |
 | model sigma against the core (%) | 11.47 | | | at most 20 |
 | logic bench failures | 0 | | | 0 |
@@ -57,24 +57,24 @@ The model's slow period sigma agreed with the core's within 11.47% at tt in this
 
 ## Run times
 
-One `.ci/run` at b3b034e took 98 minutes of wall time on 8 cores with its macro run at tt stopped: 81 minutes for the main configuration's rows and 15 for its faults, with the other three configurations beside it. The whole macro at tt sets the time. Every device is loaded at every time point, whose spacing the ring's edges set, so the gated counter clock saved nothing (1,191 s against 1,144 s for the first 3 us), and the run took 122.5 CPU minutes at the default reltol with a stop at 15 us (doc/notes/macro-counter-time.md). It now runs at reltol 3e-3 to 12.5 us and starts at once on a raised priority. The CI therefore takes more than the plan's 75 minutes, and the row ci_time stands in signoff/pending.
+One `.ci/run` at 2d4d6c4 took 47.5 minutes of wall time in a clean clone on 8 cores with an empty HOME. The main configuration's rows took 37.8 minutes, set by its three macro runs (36.6, 34.8 and 37.5 minutes of wall time at tt, ss_cold and ff_hot, all started at once), and its faults 7.0 minutes after them; the crossings configuration (14 points) took 46.8 minutes beside it on its share of the cores, and the checks of the two drawn blocks' configurations 104 and 325 s.
 
 | bench | CPU time of one run at tt | notes |
 |---|---|---|
-| ring | 136 s | |
-| startup | 34 s | |
-| stability | 56 s | |
-| divergence | 516 s | 8 kicks; a mismatch seed with 4 kicks about 240 s |
-| trim_span | 1,234 s | sparse solver, before the core runs moved to KLU |
-| jitter | 904 s | sparse solver, as above |
-| model | 903 s | |
-| macro | 76.2 min | reltol 3e-3, 12.5 us; 20.3 and 29.4 CPU minutes co-simulated at ss_cold and ff_hot in 15 us runs |
-| logic | 35 s | no corners |
-| flow | 266 s | no corners, up to two threads |
+| ring | 99 s | |
+| startup | 22 s | |
+| stability | 51 s | |
+| divergence | 206 s | 8 kicks |
+| trim_span | 476 s | 3 codes, one after another |
+| jitter | 405 s | |
+| model | 551 s | the model's own part 169 s |
+| macro | 32.6 min | reltol 3e-3, ideal supply ramp, 12.5 us; at ss_cold and ff_hot the logic is co-simulated |
+| logic | 19 s | no corners |
+| flow | 161 s | no corners, up to two threads |
 
-The times above were measured one bench at a time beside other work on the 8 cores, so a loaded machine may take longer. `make test` runs the whole CI's content, about 100 minutes on 8 cores. `make sim` builds the logic and the layouts (about one minute) and runs the macro at tt (77 minutes of wall time on one raised-priority core in the run above).
+Each time above is the user and system time of `signoff sim signoff/sonchaos.toml BENCH --corner tt --samples 0 -j 1` in the clone of that CI run, with the ten benches run side by side on the 8 cores. `make test` runs the whole CI's content, 47.5 minutes in the run above (`.ci/run` is `make clean` and `make test`). `make sim` took 39.3 minutes of wall time in a clean clone of 9594134 with an empty HOME, gnuplot's install, the logic and the layouts included, beside a run of `make crossings`.
 
-`make crossings` at e4c0452 ran startup, stability, divergence and ring at all 22 points in about 55 minutes on six cores; its trim_span runs were stopped, and doc/crossings.md lists them as printing no figure (pending as grid_trim_span). The grid found the chaos at rest or barely growing at 1.98 V and 85 C (fs 1 mV peak to peak, tt 0.242 per us, ss 0.819 per us) and at ss, 1.98 V, -20 C (1.134 per us), single kicks under 100 mV at three more points whose growth held, and a duty of 48.653% at fs, 1.62 V, 85 C. Each of those points is kept in CI's crossings configuration with the shortest bench that shows it, as are the points where a row failed before (doc/notes/crossings-ci-points.md), and each failing row stands in signoff/pending.
+`make crossings` at 9594134 ran startup, stability, divergence, ring and trim_span at all 22 points in 41.9 minutes of wall time on 8 cores (281 CPU minutes), with `make sim` beside it. The grid found the chaos at rest or barely growing at 1.98 V and 85 C (fs 1 mV peak to peak, tt 0.242 per us, ss 0.819 per us) and at ss, 1.98 V, -20 C (1.134 per us), single kicks under 100 mV at three more points whose growth held, a duty of 48.653% at fs, 1.62 V, 85 C, and a low trim step of 1.5015 at ff, 1.62 V, 85 C, against 1.24 to 1.50; over the 22 points the low step lay from 1.3533 to 1.5015 and the high step from 1.2996 to 1.4309. Each of those points is kept in CI's crossings configuration with the shortest bench that shows it, as are the points where a row failed before (doc/notes/crossings-ci-points.md), and each failing row stands in signoff/pending.
 
 The two drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, whose benches simulate the extracted netlists (same run):
 
@@ -89,7 +89,7 @@ The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15
 
 ![macro run at tt](doc/macro_tt.png)
 
-The macro transient above (`make sim` in a clean clone of be197ed, 9 minority bits of 22) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses.
+The macro transient above (`make sim` in a clean clone of 9594134, 4 minority bits of 20, drawn again from that run by scripts/plot_macro.tcl at 2d4d6c4 to end at the run's stop) shows the attractor of the chaos states after start-up, the jittered slow output and the captured bits with their rnd_valid pulses.
 ## Ports
 
 | port | direction | function |
@@ -139,7 +139,7 @@ The benches share one core deck, benches/core.cir (bias, chaos and multivibrator
 | trim_span | command | 4 + 64 slow periods at codes 0, 7 and 15 |
 | jitter | command | a ring run, the production trim search on the model fitted at 1.8 V and 27 C with the corner's models, the chosen code on transistors at that point (for the drift), then 4 + 64 slow periods at the corner at the chosen code |
 | model | command | block runs and the model's fit at the trim point and at the corner, the trim search on the model, 100 blocks of 20,000 bits at the chosen code, and at tt the transistor core for 64 periods |
-| macro | command | whole macro, 50 MHz clock through 50 ohm, bits from 3 us; at tt every device on transistors to 12.8 us (about 21 slow periods at code 7), at the other corners the logic beyond the sampler and the synchroniser's first stage co-simulated in Icarus (d_cosim) to 16 us |
+| macro | command | whole macro from an ideal 1 us supply ramp, 50 MHz clock through 50 ohm, bits from 3 us; at tt every device on transistors to 12.5 us (about 21 slow periods at code 7), at the other corners the logic beyond the sampler and the synchroniser's first stage co-simulated in Icarus (d_cosim) to 16 us |
 | logic | command, no corners | a Verilator testbench of the RTL against its own model of the logic over 10,000 random slow periods, and an Icarus reset test of the mapped netlist and the RTL |
 | flow | command | the logic through OpenROAD's stock flow to the final route, timed on the slow and fast libraries with a 5% derate; fails unless fast joins the sampler's D pin alone |
 | sign | deck | the chaos block's sign stage, x swept with y and z held (run by hand, no row) |

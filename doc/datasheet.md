@@ -6,7 +6,7 @@ The bits are raw. The macro has no on-line health test and no conditioning.
 
 ## Entropy
 
-ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. No device-noise figure is given, because none was simulated. The chaos is judged by the divergence of two transistor runs after one of them is moved by about 1 mV, and in the run below the extracted core misses that row at tt and ss_cold (see Open items), so at those corners the simulated jitter is not shown to be chaotic.
+ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. No device-noise figure is given, because none was simulated. The chaos is judged by its growth rate: the median over eight kicks of about 1 mV on the state x of the rate at which the difference of two transistor runs grows to 30 mV, against ln 2 times 2.3 MHz, one fresh bit per slow period at the fastest allowed frequency. In the run below the extracted core meets it at tt and ff_hot and misses it at ss_cold and at 5 of the 20 mismatch seeds there, and the chaos rests on an equilibrium or grows too slowly at 1.98 V and 85 C (see Open items), so at those points the simulated jitter is not shown to give a fresh bit each period.
 
 ## Ports
 
@@ -32,7 +32,7 @@ ngspice's devices are silent in a transient analysis, so every simulated bit owe
 | reference current (iref) | | 10 | | uA |
 | clock (clk) | | 50 | | MHz |
 
-The figures below are given at three corners. tt is the typical models at 1.80 V and 27 C, ss_cold the slow models with high resistors and capacitors at 1.62 V and -20 C, and ff_hot the fast models with low resistors and capacitors at 1.98 V and 85 C. Mismatch is run with 20 fixed seeds at ss_cold. Nine crossings of process, supply, temperature and passives are run by a second configuration (signoff/sonchaos_crossings.toml), whose figures are in doc/crossings.md.
+The figures below are given at three corners. tt is the typical models at 1.80 V and 27 C, ss_cold the slow models with high resistors and capacitors at 1.62 V and -20 C, and ff_hot the fast models with low resistors and capacitors at 1.98 V and 85 C. Mismatch is run with 20 fixed seeds at ss_cold. The 14 crossings of process, supply, temperature and passives where a row once failed are run by a second configuration (signoff/sonchaos_crossings.toml), and every point of the grid by `make crossings`, whose figures are in doc/crossings.md.
 
 ## Operation
 
@@ -57,37 +57,40 @@ A count of 400 corresponds to 2.0 MHz, and one count is 0.25% of it. In verifica
 
 | run | command | commit |
 |---|---|---|
-| A | `.ci/run` in a clean clone, `signoff run signoff/sonchaos.toml` whole | be197ed |
-| C | the same run of `.ci/run`, `signoff run signoff/sonchaos_crossings.toml` whole | be197ed |
+| A | `.ci/run` in a clean clone, `signoff run signoff/sonchaos.toml` whole | 2d4d6c4 |
+| C | the same run of `.ci/run`, `signoff run signoff/sonchaos_crossings.toml` whole | 2d4d6c4 |
+| G | `make crossings`, the whole grid of 22 points | 9594134 |
 
-Run A gave every figure of signoff/sonchaos.toml and run C every figure of the crossings, whose tables in doc/crossings.md it left unchanged from the run of fd86d6b.
+Run A gave every figure of signoff/sonchaos.toml, run C the figures of the kept crossings and run G the tables of doc/crossings.md.
 
 The source column gives what was simulated. "extracted" means the chaos oscillator and the multivibrator from their extracted layouts with the bias and ring schematics, "schematic" the bias and ring schematics alone, and "model" the real-number model fitted from those blocks at the same corner. Limits are the specification's, except those marked (own), which are the project's.
 
 | figure | tt | ss_cold | ff_hot | limit | source | run |
 |---|---|---|---|---|---|---|
 | trim code, model search at 1.8 V and 27 C | 4 | 10 | 0 | | model | A |
-| slow mean frequency, trimmed (MHz) | 1.869 | 1.946 | 2.065 | 1.7 to 2.3 | extracted | A |
-| slow mean frequency at code 7 (MHz) | 2.213 | 1.677 | 2.988 | printed | extracted | A |
-| drift with the code held (%) | 0.96 | -0.43 | 0.10 | | extracted | A |
-| slow period sigma (ns) | 63.71 | 56.33 | 79.30 | | extracted | A |
-| slow period sigma (% of the period) | 11.91 | 10.96 | 16.38 | | extracted | A |
-| slow period sigma (fast periods) | 12.10 | 8.98 | 15.47 | at least 6 | extracted | A |
-| code 7 over code 0 frequency | 1.420 | 1.446 | 1.443 | 1.24 to 1.50 (own) | extracted | A |
-| code 15 over code 7 frequency | 1.347 | 1.359 | 1.313 | 1.20 to 1.45 (own) | extracted | A |
+| slow mean frequency, trimmed (MHz) | 1.886 | 1.914 | 2.092 | 1.7 to 2.3 | extracted | A |
+| slow mean frequency at code 7 (MHz) | 2.185 | 1.679 | 3.104 | printed | extracted | A |
+| drift with the code held (%) | -0.66 | -0.61 | -0.46 | | extracted | A |
+| slow period sigma (ns) | 70.92 | 48.24 | 79.61 | | extracted | A |
+| slow period sigma (% of the period) | 13.37 | 9.23 | 16.66 | | extracted | A |
+| slow period sigma (fast periods) | 13.48 | 7.69 | 15.53 | at least 6 | extracted | A |
+| code 7 over code 0 frequency | 1.391 | 1.422 | 1.429 | 1.24 to 1.50 (own) | extracted | A |
+| code 15 over code 7 frequency | 1.365 | 1.362 | 1.272 | 1.20 to 1.45 (own) | extracted | A |
 | ring frequency (MHz) | 190.0 | 159.4 | 195.1 | 150 to 300 (own) | schematic | A |
-| fast to slow frequency ratio | 101.7 | 81.9 | 94.5 | at least 50, stretch 75 at tt | extracted | A |
+| fast to slow frequency ratio | 100.8 | 83.3 | 93.2 | at least 50, stretch 75 at tt | extracted | A |
 | ring duty at the sampler D pin (%) | 50.102 | 50.082 | 50.119 | 49 to 51 | schematic | A |
 | ring duty over 20 seeds (%) | | 49.807 to 50.402 | | 49 to 51 | schematic | A |
 | chaotic state peak to peak, 4 to 5 us (mV) | 335.8 | 269.9 | 428.4 | at least 100 | extracted | A |
 | chaotic state peak to peak over 20 seeds (mV) | | 122.5 to 329.3 | | at least 100 | extracted | A |
 | rail-to-rail slow edges, 3 to 5 us | 9 | 7 | 12 | at least 2 | extracted | A |
 | rail-to-rail slow edges over 20 seeds | | 5 to 9 | | at least 2 | extracted | A |
-| x divergence after a 1 mV move (mV) | 19.6 | 48.6 | 427.4 | at least 100 (own) | extracted | A |
-| x divergence over 20 seeds (mV) | | 4.1 to 298.5 | | at least 100 (own) | extracted | A |
+| chaos growth, median of 8 kicks (1/us) | 2.267 | 1.333 | 2.295 | at least 1.6 (own) | extracted | A |
+| chaos growth over 20 seeds, 4 kicks each (1/us) | | 1.07 to 3.255 | | at least 1.6 (own) | extracted | A |
+| x divergence after the 1 mV kick at 5 us (mV) | 365.7 | 22.9 | 124.8 | at least 100 (own) | extracted | A |
+| x divergence over 20 seeds (mV) | | 6.0 to 282.5 | | at least 100 (own) | extracted | A |
 | lowest loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 | extracted | A |
-| minority bits, whole macro (bits sampled) | 9 (22) | 8 (17) | 12 (29) | at least 3 | extracted | A |
-| supply current, whole macro (uA) | 290.95 | 252.5 | 368.0 | at most 500 at tt | extracted | A |
+| minority bits, whole macro (bits sampled) | 4 (20) | 10 (22) | 17 (38) | at least 3 | extracted | A |
+| supply current, whole macro (uA) | 276.24 | 238.4 | 345.7 | at most 500 at tt | extracted | A |
 | poker statistic, largest of 20 blocks | 28.17 | 32.62 | 38.16 | at most 57 | model | A |
 | poker statistic, smallest of 20 blocks | 7.33 | 10.50 | 8.49 | at least 1.03 | model | A |
 | poker statistic, largest of 100 blocks | 37.57 | 32.86 | 43.12 | stretch 46 | model | A |
@@ -96,9 +99,9 @@ The source column gives what was simulated. "extracted" means the chaos oscillat
 | longest run, 20 blocks | 18 | 17 | 17 | printed | model | A |
 | model slow frequency at the chosen code (MHz) | 1.948 | 2.006 | 2.165 | | model | A |
 | model slow period sigma, 20,000 periods (ns) | 79.06 | 53.02 | 65.10 | | model | A |
-| model sigma against the transistor core (%) | 24.09 | | | at most 20 | model, extracted | A |
+| model sigma against the transistor core (%) | 11.47 | | | at most 20 | model, extracted | A |
 
-The loop phase margin is the lower of the multivibrator's replica loop and the ring's duty loop, which is simulated on the schematics. The model sigma is compared with 64 periods of the transistor core at the model's code (63.71 ns at 1.869 MHz). The model benches took 178.4, 164.4 and 163.6 CPU seconds in the model at tt, ss_cold and ff_hot. The whole-macro runs took 89.7, 74.1 and 92.8 minutes of wall time, most of it in loading the period counter's transistors (doc/notes/macro-counter-time.md); the supply current includes the counter's clock load, 13.95 uA more at tt than in the run of fd86d6b, before the counter. The logic bench gave no failure, and the flow gave a setup slack of 13.30 ns at the slow corner, a hold slack of 0.094 ns at the fast corner (5% derate) and no routing violation. At the nine crossings of run C the ring duty lay from 50.001 to 50.163%.
+The loop phase margin is the lower of the multivibrator's replica loop and the ring's duty loop, which is simulated on the schematics. The model sigma is compared with 64 periods of the transistor core at the model's code (70.92 ns at 1.886 MHz). The model benches took 168.7, 163.0 and 152.9 CPU seconds in the model at tt, ss_cold and ff_hot. The whole macro at tt ran every device on transistors at reltol 3e-3 to 12.5 us, in 36.6 minutes of wall time; at ss_cold and ff_hot the logic beyond the sampler flop and the synchroniser's first stage was co-simulated in Icarus (34.8 and 37.5 minutes), so their supply currents leave out the logic's. The logic bench gave no failure, and the flow gave a setup slack of 12.888 ns at the slow corner, a hold slack of 0.0842 ns at the fast corner (5% derate) and no routing violation. At the two crossings of run C with the ring bench the duty was 50.001% (ss, 1.62 V, 85 C) and 48.653% (fs, 1.62 V, 85 C), and over the 22 points of run G it lay from 48.653 to 50.19%.
 
 ## Open items
 
@@ -106,9 +109,12 @@ The rows and parts below stand in signoff/pending, so no release is cut yet.
 
 | item | state |
 |---|---|
-| chaos_divergence | 19.6 mV at tt and 48.6 mV at ss_cold against at least 100 with the extracted chaos oscillator. A longer window shows the kick growing to the attractor's size 3 to 4 us after it, so the core is chaotic but diverges too slowly for the row's window. Four attempts are recorded in doc/notes/chaos-divergence-extracted.md. |
-| chaos_divergence_mismatch | 8 of 20 ss_cold seeds from 4.1 to 58.2 mV, the other 12 from 145.8 to 298.5 mV |
-| model_agreement | 24.09% at tt against at most 20 (doc/notes/model-sigma-agreement.md) |
+| chaos_growth | 1.333 per us at ss_cold against at least 1.6, 4 of 8 kicks reaching 30 mV; over 20 seeds 5 below 1.6 (1.07 to 1.548) |
+| chaos_divergence | 22.9 mV at ss_cold against at least 100; over 20 seeds 8 below 100 mV. One kick follows numerical detail, and the growth row judges the chaos |
+| crossings, chaos | at fs, 1.98 V, 85 C the states rest on an equilibrium (1 mV peak to peak); growth 0.242 per us at tt, 1.98 V, 85 C, 0.819 at ss, 1.98 V, 85 C and 1.134 at ss, 1.98 V, -20 C; single kicks under 100 mV at six points |
+| crossings, ring duty | 48.653% at fs, 1.62 V, 85 C against 49 to 51 |
+| crossings, trim step | code 7 over code 0 is 1.5015 at ff, 1.62 V, 85 C against 1.24 to 1.50 |
+| growth sweep | the sweep that chooses the chaos time unit and the output pair's depth is not built yet |
 | area | chaos oscillator 46,356 um2 and multivibrator 19,921 um2 drawn, 0.066 mm2 against the plan's 0.05 mm2 |
 
 ## Plots
@@ -121,7 +127,7 @@ At each corner's trim point the model's slow frequency rises with the code, and 
 
 ![slow period histogram](datasheet_periods.png)
 
-The 64 slow periods of the extracted core at tt and the model's 20,000 periods, both at code 4, are drawn as normalised histograms. The model's spread is wider than the core's (see the model_agreement item).
+The 64 slow periods of the extracted core at tt and the model's 20,000 periods, both at code 4, are drawn as normalised histograms. The model's sigma is 11.47% above the core's, inside the 20% of the model_agreement row.
 
 ![chaotic attractor](datasheet_attractor.png)
 
@@ -129,7 +135,7 @@ The chaotic states x and z of the whole macro at tt after 5 us show the double s
 
 ![ring duty](datasheet_duty.png)
 
-The ring duty at the three corners, over the 20 ss_cold seeds and at the nine crossings stays within 49.8 to 50.4%, well inside the 49 to 51% limits.
+The ring duty at the three corners and over the 20 ss_cold seeds stays within 49.8 to 50.4%, inside the 49 to 51% limits. Of the two crossings that run C keeps with the ring bench, fs at 1.62 V and 85 C lies outside them at 48.653%.
 
 ![poker statistic](datasheet_poker.png)
 

@@ -23,6 +23,6 @@ Points are named process, temperature and supply (ff_cold_high is ff at -20 C an
 | sf, 1.8 V, 27 C | trim_step_low | 1.196 | 9afbc15, where tt also missed (1.236) | main configuration |
 | all nine | loop_stability | replica loop 49.8 to 57.7 deg | 9afbc15, where ss_cold also missed (48.1 deg) | main configuration |
 
-With the points of the whole grid added, the configuration holds 14 points. From the bench times (startup 0.6 CPU minutes, stability 1, ring 2.3, divergence 6 to 12, trim_span about 20 at tt) it takes about 150 CPU minutes, about 100 of them in the four trim_span runs and six divergence runs.
+With the points of the whole grid added, the configuration holds 14 points. From the bench times at tt in the README (startup 22 s, stability 51, ring 99, divergence 206, trim_span 476) its one startup, two stability, two ring, six divergence and five trim_span runs take about 66 CPU minutes, 40 of them in trim_span. In the `.ci/run` at 2d4d6c4 it took 46.8 minutes of wall time beside the main configuration.
 
 The first circuit's chaos was also periodic at both trim points and at the 85 C points of a review's runs, while ff_hot was periodic too. Those points are left to the main configuration and to the whole grid, where both trim points and every 85 C point now run the divergence bench.

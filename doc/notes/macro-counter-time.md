@@ -75,4 +75,4 @@ The macro deck fed the macro through 1 ohm from the ramp source, so the supply n
 
 The ideal ramp (M) took 23% less time than L with the same points and iterations, so the deck now ramps the supply pin itself; gear integration doubled the points (N). The supply current is still read from the ramp source. On a 6 us core run (core benches' deck at tt) the ideal ramp with bypass saved only 12% (7.51 to 6.64 s), so the core benches keep their deck and the figures of their chaotic runs.
 
-With the ideal ramp the whole tt run (`signoff sim signoff/sonchaos.toml macro --corner tt --samples 0 -j 1`, beside seven other bench runs) gave 20 bits with 4 in the minority and 276.24 uA. A whole `.ci/run` with this deck has not been run yet, nor have the co-simulated runs at ss_cold and ff_hot, which use the same deck.
+With the ideal ramp the whole tt run (`signoff sim signoff/sonchaos.toml macro --corner tt --samples 0 -j 1`, beside seven other bench runs) gave 20 bits with 4 in the minority and 276.24 uA. `make sim` in a fresh clone of 9594134 gave the same bits and current in 39.3 minutes of wall time (39.1 CPU minutes with the builds and the package install, beside an eight-core grid run). Alone in the clone of 2d4d6c4 (`signoff sim ... --samples 0 -j 1`, beside nine shorter bench runs that ended within 8 minutes) it took 32.6 CPU minutes, under the plan's 40. The whole `.ci/run` at 2d4d6c4 took 47.5 minutes of wall time on 8 cores, inside the plan's 75, with the same tt figures; its co-simulated runs gave 10 of 22 bits in the minority and 238.4 uA at ss_cold and 17 of 38 and 345.7 uA at ff_hot.
