@@ -61,7 +61,7 @@ The tt run took 122.5 CPU minutes against the 40 that the plan allows, and alone
 
 The bits now count from 3 us, once slow and the chaos run, and the tt run stops at 12.5 us, about 21 slow periods at code 7; the co-simulated runs stop at 16 us. A copy of the 3 us cut with `.option reltol=3e-3` took 6,991 time points against 12,762 and 907 s of CPU against 1,144 to 1,191 s, since the iterations fell by only 17%. The tt run takes that setting: it is a functional run, and the figures that rest on accuracy (duty, period sigma, growth) come from their own benches at the default. Through the command bench (`signoff sim signoff/sonchaos.toml macro --corner tt`, raised priority, beside a whole CI run) it took 76.2 CPU minutes and 77 minutes of wall time, and gave 20 bits with 7 in the minority and 275.99 uA.
 
-A run at the default reltol with a stop at 12.8 us started in that CI run at once, on a raised priority, and had used 36.5 CPU minutes after 39 minutes of wall time when it was stopped for the run above. Without it the CI run took 98 minutes (81 for the main configuration's rows with 36 jobs on the 8 cores, 15 for its faults), so CI is still longer than the plan's 75 minutes, and ci_time stands in signoff/pending.
+A run at the default reltol with a stop at 12.8 us started in that CI run at once, on a raised priority, and had used 36.5 CPU minutes after 39 minutes of wall time when it was stopped for the run above. Without it the CI run took 98 minutes (81 for the main configuration's rows with 36 jobs on the 8 cores, 15 for its faults), so CI was then longer than the plan's 75 minutes, and ci_time stood in signoff/pending until the run at 2d4d6c4 (below).
 
 ## Ideal supply at tt
 
