@@ -2,8 +2,7 @@
 * the macro bench adds the logic netlist for the corner
 .include ../spice/sonchaos.spice
 
-* supply ramp, ideal: a resistor in series moves every idle device's terminals at each ring edge,
-* so bypass could not skip them (through 1 ohm the device load took 41% longer on a 4 us cut)
+* supply ramp, ideal: through 1 ohm the device load took 41% longer on a 4 us cut
 vramp vdd 0 pwl(0 0 1u {vdd})
 
 * reference, 10 uA of 10 Mohm
