@@ -10,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 APT_INSTALL := DEBIAN_FRONTEND=noninteractive apt-get install -y -qq
 
-.PHONY: all logic layout model layout-png datasheet-png test test-tcl signoff pending sim crossings chaos-band trim tools plot-tools clean
+.PHONY: all logic layout model layout-png datasheet-png test test-tcl signoff pending sim crossings chaos-band growth-sweep trim tools plot-tools clean
 
 all: logic layout
 
@@ -45,12 +45,20 @@ build/model/sonchaos_model: model/sonchaos_model.sv
 
 layout: $(foreach block,$(DRAWN),build/layout/$(block)/$(block).gds)
 
-build/layout/%.gds: layout/draw.tcl spice/$$(notdir $$*).spice | tools
+build/layout/sonchaos_mvib/sonchaos_mvib.gds: layout/draw.tcl spice/sonchaos_mvib.spice | tools
 	rm -rf $(dir $@)
 	mkdir -p $(dir $@)
-	LAYOUT_BLOCK=$(notdir $*) LAYOUT_NETLIST=spice/$(notdir $*).spice LAYOUT_OUT=$(dir $@) \
+	LAYOUT_BLOCK=sonchaos_mvib LAYOUT_NETLIST=spice/sonchaos_mvib.spice LAYOUT_OUT=$(dir $@) \
 		$(MAGIC) layout/draw.tcl > $(dir $@)draw.log 2>&1 || { tail -20 $(dir $@)draw.log; exit 1; }
 	grep "^draw: " $(dir $@)draw.log
+	test -f $@
+
+# the chaos oscillator has a floorplan of its own
+build/layout/sonchaos_chaos/sonchaos_chaos.gds: layout/chaos.tcl | tools
+	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
+	LAYOUT_OUT=$(dir $@) $(MAGIC) layout/chaos.tcl > $(dir $@)chaos.log 2>&1 || { grep "^chaos: " $(dir $@)chaos.log; tail -5 $(dir $@)chaos.log; exit 1; }
+	grep "^chaos: " $(dir $@)chaos.log
 	test -f $@
 
 # doc/layout_chaos.png and doc/layout_mvib.png
@@ -108,8 +116,13 @@ crossings: logic layout
 	tclsh scripts/crossings_table.tcl $(GRID_RUN) $(GRID) "$$commit" doc/crossings.md || exit 1; \
 	exit $$status
 
+# schematic band by default; e.g. make chaos-band BAND_ARGS="drawn --corners tt --factors 0.85,1.15 --jobs 2"
 chaos-band: logic layout
-	tclsh scripts/chaos_band.tcl
+	tclsh scripts/chaos_band.tcl $(BAND_ARGS)
+
+# doc/growth-sweep.md; points as UNIT:DEPTH, e.g. make growth-sweep SWEEP_POINTS="0.7:1.25" SWEEP_CORNERS=tt SWEEP_JOBS=2
+growth-sweep: logic layout
+	tclsh scripts/growth_sweep.tcl $(if $(SWEEP_CORNERS),--corners $(SWEEP_CORNERS)) $(SWEEP_POINTS)
 
 # doc/trim_table.md
 trim: logic layout model

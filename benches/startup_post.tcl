@@ -16,3 +16,10 @@ set comp [measure::window $t [measure::column $table comp] 3e-6 5e-6]
 puts [format "chaos_pp_mv = %.1f" [expr {1000 * $swing}]]
 puts "slow_full_edges = $edges"
 puts [format "comp_low_v = %.3f" [tcl::mathfunc::min {*}$comp]]
+
+# the chaos oscillator's state loads, from 3 to 5 us
+set margin {}
+foreach state {x xb y yb z zb} {
+    lappend margin {*}[measure::window $t [measure::column $table margin_$state] 3e-6 5e-6]
+}
+puts [format "chaos_load_margin_mv = %.1f" [expr {1000 * [tcl::mathfunc::min {*}$margin]}]]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by arithmetic on the kit's model files and without simulation. A second reading of the plan added the cases C1 to C4, the review of revision 2 added R11 to R15, and the review of the drawn core and of revision 3 added D1 to D5 and R16 to R20. The findings of that last round whose covering benches are not built yet (D1, D3, D4, R17 to R19) are left out of the table until they are. Each finding below shows a failing case in the plan, the change that answers it, and the bench or run that covers it now. A finding whose covering test belongs to a part that is not built yet says so, and that part is on the pending list (signoff/pending).
+The plan was reviewed before any circuit existed, by arithmetic on the kit's model files and without simulation. A second reading of the plan added the cases C1 to C4, the review of revision 2 added R11 to R15, and the review of the drawn core and of revision 3 added D1 to D5 and R16 to R20. The findings of that last round whose covering benches are not built yet (D3, D4, R17 to R19) are left out of the table until they are. Each finding below shows a failing case in the plan, the change that answers it, and the bench or run that covers it now. A finding whose covering test belongs to a part that is not built yet says so, and that part is on the pending list (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -107,11 +107,16 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
      - medium
      - Step ratios of at least 1.24 (code 0 to 7) and 1.20 (7 to 15) as project rows; the code must reach 2.0 MHz within half a step at both trim points with a code to spare, with the trim widened to Iu (18 + code) if needed.
      - trim_span bench at every corner and both trim points (trim_step_low, trim_step_high); the jitter bench's trim search
+   * - D1
+     - The drawn chaos block is not the designed one: 164 to 244 fF of tracks on each state move a from about 0.34 to about 0.42, and the 2600 um sense resistors become distributed lines on the states. A 1 mV kick grew to 19.6 mV at tt and 48.6 mV at ss_cold in the row's window, and under 100 mV in 8 of 20 ss_cold seeds.
+     - high
+     - The states' common mode is sensed by MOS pairs against 0.65 VDD and no poly resistor sits on a state (doc/notes/chaos-common-mode.md). The block is drawn by its own floorplan script, layout/chaos.tcl, with each transconductor beside the state it drives and mirrored halves. Against the 10% stray budget the devices alone carry too much: x carries about 17% with the small pairs of the first revised cut and more with the 4 um2 pairs that mismatch needs (doc/notes/chaos-mismatch-pairs.md), so the stray rows are open.
+     - chaos_alone ac run on the drawn block (state_stray, state_stray_spread, a_drawn in signoff/sonchaos_chaos.toml, pending); divergence bench at every corner and seed; `make chaos-band BAND_ARGS=drawn`
    * - D2
      - At fs, 1.98 V, 85 C the chaos rests on an equilibrium (x at -94 mV, the states' common mode 0.2 to 0.3 V below VDD, the pfet loads out of saturation), and no configuration ran that point.
      - high
-     - Every process at both supply and temperature extremes is run by `make crossings`, and the point is kept in CI's crossings configuration. The circuit fix (the states' common mode near mid-supply with 100 mV of load headroom) belongs to the chaos oscillator's revision 3 and is not built yet.
-     - startup bench at fs_hot_high in signoff/sonchaos_crossings.toml (startup_chaos, pending); every bench of the grid at every point in doc/crossings.md
+     - Every process at both supply and temperature extremes is run by `make crossings`, and the point is kept in CI's crossings configuration. The states' common mode is held at 0.65 VDD by a MOS loop, and the start-up bench prints the state loads' margin above saturation (chaos_load_margin_mv, at least 100 mV at ff_hot and at fs, 1.98 V, 85 C).
+     - startup bench at fs_hot_high in signoff/sonchaos_crossings.toml (startup_chaos, chaos_load_margin) and at ff_hot (chaos_load_margin); every bench of the grid at every point in doc/crossings.md
    * - D5
      - One kick decides the divergence row, and one trajectory of a chaotic flow is a poor statistic: the same bench gave 19.6 mV at tt and 240 to 380 mV at nearby points. The model agreement compares 20,000 model periods with 64 transistor periods, whose sigma scatters by about 9%.
      - medium
@@ -120,8 +125,8 @@ The plan was reviewed before any circuit existed, by arithmetic on the kit's mod
    * - R16
      - A growth target of 4.6 per us needs a time unit 2 to 2.5 times shorter, and the one faster core measured gave 5.65 fast periods of sigma at ss_cold, under the specification's 6.
      - high
-     - The growth row is set at 1.6 per us, ln 2 times 2.3 MHz, one fresh bit per slow period at the fastest allowed slow frequency. The sweep that chooses the time unit and the output pair's depth from growth, sigma and step ratios together belongs to the chaos oscillator's revision 3 and is not built yet.
-     - chaos_growth and chaos_growth_mismatch rows; the sweep is on the pending list (growth_sweep)
+     - The growth row is set at 1.6 per us, ln 2 times 2.3 MHz. The time unit and the output pair's depth were chosen from one sweep (doc/growth-sweep.md, scripts/growth_sweep.tcl) that prints growth_per_us, sigma, both step ratios and the scroll rate together at tt, ss_cold, ff_hot and ff_cold. On the first revised cut (small pairs), 4 and 9 units of 6 um square with the present depth met every budget at the four corners, 0.7 of that capacitance missed sigma at ff_cold (9.65%), and a deeper pair lowered the slow frequency and lost the trim steps. The kept circuit has the same units and depth with 4 um2 pairs, whose gates slow the states a little; the sweep was not repeated on it.
+     - `make growth-sweep`; chaos_growth and chaos_growth_mismatch rows; jitter and trim_span benches at every corner
    * - R20
      - The full crossing grid in CI, eight-kick divergence over seeds and the macro add up to about 650 CPU minutes, over 80 minutes on eight cores.
      - high

@@ -41,22 +41,6 @@ set piece_limit 13.75
 set long_piece_limit 55.0
 set long_resistor 1000.0
 
-# the chaos oscillator's resistors go in long pieces and its rows in a narrow block,
-# because every joint between pieces adds nodes and coupling that slow the whole-macro run
-set block_settings {
-    sonchaos_chaos {
-        piece_limit 27.5
-        long_piece_limit 90.0
-        long_resistor 400.0
-        row_limit 130.0
-    }
-}
-set settings [expr {[dict exists $block_settings $block] ? [dict get $block_settings $block] : {}}]
-foreach name {piece_limit long_piece_limit long_resistor} {
-    if {[dict exists $settings $name]} {
-        set $name [dict get $settings $name]
-    }
-}
 set finger_limit 10.0
 set piece_gap [um 0.21]
 set chain_margin [um 0.1]
@@ -338,11 +322,6 @@ set plans {
         {dummy:xm1a xm1a xm2a xm2b xm1b dummy:xm1b}
         {xma1 xma3 xma4 xma7 xma8 xrz xma6 xma5 xma2 xmrep xrr1 xrr2 xrr3 xrr4 xrs2 xmat xrs1}
     }
-    sonchaos_chaos {
-        {xmtxa xmxa xrx xmxb xmtxb xmtya xmya xry/xrb xmyb xmtyb xmtzxa xmzxa xrzx xmzxb xmtzxb}
-        {xmtzya xmzya xrzy xmzyb xmtzyb xmtzza xmzza xrzz xmzzb xmtzzb xmtg1 xmg1 xmg2 xmtg2 xmts xms1 xms2}
-        {xrsx1 xrsx2 xrsy1 xrsy2 xrsz1 xrsz2 xrg1 xrg2}
-    }
 }
 if {![dict exists $plans $block]} {
     fail "no row plan for $block"
@@ -450,9 +429,6 @@ foreach name [concat {*}$rows] {
     set widest [expr {max($widest, $ex2 - $ex1)}]
 }
 set row_limit [expr {max($widest, sqrt($area))}]
-if {[dict exists $settings row_limit]} {
-    set row_limit [expr {max($widest, [um [dict get $settings row_limit]])}]
-}
 foreach row [lrange $rows 0 [llength [dict get $plans $block]]-1] {
     set width 0
     foreach name $row {

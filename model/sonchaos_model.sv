@@ -71,13 +71,25 @@ module sonchaos_model;
     task automatic chaos_step;
         real s0, s1, s2;
         real k1x, k1y, k1z, k2x, k2y, k2z, k3x, k3y, k3z, k4x, k4y, k4z;
-        s0 = sign_now;
-        s1 = sign_stage(x_before(lag - 0.5 * step));
-        s2 = sign_stage(x_before(lag - step));
-        derivative(x, y, z, s0, k1x, k1y, k1z);
-        derivative(x + 0.5 * step * k1x, y + 0.5 * step * k1y, z + 0.5 * step * k1z, s1, k2x, k2y, k2z);
-        derivative(x + 0.5 * step * k2x, y + 0.5 * step * k2y, z + 0.5 * step * k2z, s1, k3x, k3y, k3z);
-        derivative(x + step * k3x, y + step * k3y, z + step * k3z, s2, k4x, k4y, k4z);
+        if (lag < step) begin
+            // a delay shorter than the step reads x back along its own slope
+            s0 = sign_stage(x - lag * (chaos_kxy * sat(y) - chaos_lx * x));
+            derivative(x, y, z, s0, k1x, k1y, k1z);
+            s1 = sign_stage(x + 0.5 * step * k1x - lag * k1x);
+            derivative(x + 0.5 * step * k1x, y + 0.5 * step * k1y, z + 0.5 * step * k1z, s1, k2x, k2y, k2z);
+            s1 = sign_stage(x + 0.5 * step * k2x - lag * k2x);
+            derivative(x + 0.5 * step * k2x, y + 0.5 * step * k2y, z + 0.5 * step * k2z, s1, k3x, k3y, k3z);
+            s2 = sign_stage(x + step * k3x - lag * k3x);
+            derivative(x + step * k3x, y + step * k3y, z + step * k3z, s2, k4x, k4y, k4z);
+        end else begin
+            s0 = sign_now;
+            s1 = sign_stage(x_before(lag - 0.5 * step));
+            s2 = sign_stage(x_before(lag - step));
+            derivative(x, y, z, s0, k1x, k1y, k1z);
+            derivative(x + 0.5 * step * k1x, y + 0.5 * step * k1y, z + 0.5 * step * k1z, s1, k2x, k2y, k2z);
+            derivative(x + 0.5 * step * k2x, y + 0.5 * step * k2y, z + 0.5 * step * k2z, s1, k3x, k3y, k3z);
+            derivative(x + step * k3x, y + step * k3y, z + step * k3z, s2, k4x, k4y, k4z);
+        end
         x = x + step / 6.0 * (k1x + 2.0 * k2x + 2.0 * k3x + k4x);
         y = y + step / 6.0 * (k1y + 2.0 * k2y + 2.0 * k3y + k4y);
         z = z + step / 6.0 * (k1z + 2.0 * k2z + 2.0 * k3z + k4z);
@@ -225,8 +237,8 @@ module sonchaos_model;
 
         step = step_ps * 1e-12;
         lag = sign_delay;
-        if (lag < step || lag > (HISTORY - 4) * step) begin
-            $display("sonchaos_model: the sign delay %g s is outside one step to the history length", lag);
+        if (lag < 0.0 || lag > (HISTORY - 4) * step) begin
+            $display("sonchaos_model: the sign delay %g s is negative or beyond the history length", lag);
             $fatal(1);
         end
         if (chaos_sat_width < 0 || steer_tail <= 0 || mvib_charge <= 0 || ring_freq <= 0 || ring_duty <= 0 || ring_duty >= 1) begin

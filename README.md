@@ -10,9 +10,9 @@ Sonchaos is a SKY130 hard macro that gives a processor's key-generation unit raw
  clk, rst_n, count_start -> logic: slow synchroniser, bit capture, period counter -> rnd, rnd_valid, count, count_done
 ```
 
-The chaos oscillator solves the jerk equations x' = y, y' = z, z' = -a (x + y + z - sgn x) with five identical source-degenerated nfet pairs and MIM state capacitors. Every tail is mirrored from a beta-multiplier reference inside the block whose resistor is the same res_high_po as the degeneration, so gm R is fixed and every coefficient is a ratio of like devices: a is the x over the z capacitance (4 over 13 units, 0.308), and the sign term is a fully steered pair behind a resistor-loaded gain stage. The multivibrator's loads are triode pfets held by a replica loop, its trimmed sinks follow I0 = Iu (18 + code), and its comparator drives a Schmitt trigger and two inverters, so slow rises in about 0.05 ns. The ring is three cells whose starve currents are steered between the stage node and the opposite rail, and a duty loop compares the average of the sampler's D pin with VDD/2 and trims one edge of the output stage.
+The chaos oscillator solves the jerk equations x' = y, y' = z, z' = -a (x + y + z - sgn x) with five identical source-degenerated nfet pairs and MIM state capacitors. Every tail is mirrored from a beta-multiplier reference inside the block whose resistor is the same res_high_po as the degeneration, so gm R is fixed and every coefficient is a ratio of like devices: a is the x over the z capacitance (4 over 9 units, 0.444), and the sign term is a fully steered pair behind a resistor-loaded gain stage. Each state's common mode is held at 0.65 VDD by a loop of MOS devices only (two sense pairs against a divider, and a pfet diode that sets the state loads), so no poly resistor sits on a state. The multivibrator's loads are triode pfets held by a replica loop, its trimmed sinks follow I0 = Iu (18 + code), and its comparator drives a Schmitt trigger and two inverters, so slow rises in about 0.05 ns. The ring is three cells whose starve currents are steered between the stage node and the opposite rail, and a duty loop compares the average of the sampler's D pin with VDD/2 and trims one edge of the output stage.
 
-The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under spice/. The chaos oscillator and the multivibrator are drawn by layout/draw.tcl with Magic's device generators and simulated from their extracted netlists in every bench. The bias generator and the ring are simulated from their schematics with estimated wire loads (spice/wires/). The logic is SystemVerilog in rtl/, mapped by Yosys to sky130_fd_sc_hd and written as a SPICE netlist of kit cells for the benches.
+The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, one block a file under spice/. The chaos oscillator is drawn by layout/chaos.tcl and the multivibrator by layout/draw.tcl, both with Magic's device generators, and both are simulated from their extracted netlists in every bench. The bias generator and the ring are simulated from their schematics with estimated wire loads (spice/wires/). The logic is SystemVerilog in rtl/, mapped by Yosys to sky130_fd_sc_hd and written as a SPICE netlist of kit cells for the benches.
 
 ## Results
 
@@ -144,12 +144,13 @@ The benches share one core deck, benches/core.cir (bias, chaos and multivibrator
 | flow | command | the logic through OpenROAD's stock flow to the final route, timed on the slow and fast libraries with a 5% derate; fails unless fast joins the sampler's D pin alone |
 | sign | deck | the chaos block's sign stage, x swept with y and z held (run by hand, no row) |
 | mvib_alone, chaos_alone | deck | each drawn block alone on bench currents, in its own configuration of kind analog |
+| chaos_alone (ac) | deck | the chaos block at its operating point, each state pair released in turn and driven by a differential ac current with the others held; the capacitance per side from the admittance at 5 MHz against a stack of bench MIM units of the same count and size, and its movement from 2 to 20 MHz |
 
 The jitter and model benches each fit the model and run the production search (tcl/trim.tcl) inside their own run, so no bench reads a code that another wrote. `make trim` runs the same search for every set of models that the corners and crossings use and writes doc/trim_table.md.
 
 ## Layout
 
-layout/draw.tcl draws a block from its schematic with Magic's device generators. Devices stand in rows, each mosfet in its own guard ring, and every terminal rises on metal2 to a metal3 track of its net in a channel above its row; nets that leave a row join through metal2 columns on the right. The multivibrator's cross-coupled pair is drawn ABBA with a dummy at each end, and its replica amplifier stands in a row of its own with short tracks, away from the switching nodes. Each of the chaos oscillator's transconductors is one group (tail, device, degeneration, device, tail) with the reference resistor's pieces inside one degeneration resistor. Resistors are chains of straight pieces joined by metal1 straps, because the generator's serpentine extracts to another length. `make layout` writes build/layout/BLOCK/BLOCK.gds, and `make layout-png` draws the two pictures below from them with KLayout.
+layout/draw.tcl draws a block from its schematic with Magic's device generators. Devices stand in rows, each mosfet in its own guard ring, and every terminal rises on metal2 to a metal3 track of its net in a channel above its row; nets that leave a row join through metal2 columns on the right. The multivibrator's cross-coupled pair is drawn ABBA with a dummy at each end, and its replica amplifier stands in a row of its own with short tracks, away from the switching nodes. Resistors are chains of straight pieces joined by metal1 straps, because the generator's serpentine extracts to another length. layout/chaos.tcl draws the chaos oscillator from a floorplan of its own: the true and complement halves mirrored about a vertical axis, each transconductor a row across it (degeneration chain on the axis, tail and pair on either side, drains outward), and each half's MIM columns on the outside beside the rows whose devices they serve (doc/notes/layout-chaos-floorplan.md). `make layout` writes build/layout/BLOCK/BLOCK.gds, and `make layout-png` draws the two pictures below from them with KLayout.
 
 ![chaos oscillator](doc/layout_chaos.png) ![multivibrator](doc/layout_mvib.png)
 
@@ -162,7 +163,7 @@ make sim
 make test
 ```
 
-Other targets: `make crossings` runs the short benches (startup, stability, divergence, ring, trim_span) at every point of the PVT grid that CI's corners leave out, from a configuration that scripts/crossings_grid.tcl writes into build/crossings/ (the 18 other combinations of tt, ss, ff, sf and fs with 1.62 and 1.98 V and -20 and 85 C, both trim points, and ss_cold and ff_hot with the passives opposite), and writes doc/crossings.md from that run whatever its verdict (`GRID_CORES` sets its cores), and `make chaos-band` sweeps the chaos oscillator's a from 0.85 to 1.15 of its value at tt, ss_cold and ff_hot on the schematic. `make trim` writes the production trim table (doc/trim_table.md) from the model at every set of models that the corners and crossings use, and `make datasheet-png` draws the datasheet's plots into doc/ from the whole run in build/signoff/sonchaos (and the crossings run beside it, if there is one).
+Other targets: `make crossings` runs the short benches (startup, stability, divergence, ring, trim_span) at every point of the PVT grid that CI's corners leave out, from a configuration that scripts/crossings_grid.tcl writes into build/crossings/ (the 18 other combinations of tt, ss, ff, sf and fs with 1.62 and 1.98 V and -20 and 85 C, both trim points, and ss_cold and ff_hot with the passives opposite), and writes doc/crossings.md from that run whatever its verdict (`GRID_CORES` sets its cores), and `make chaos-band` sweeps the chaos oscillator's a from 0.85 to 1.15 of its value at tt, ss_cold and ff_hot on the schematic, or with `BAND_ARGS=drawn` on the drawn block, where bench capacitors on the states move a (on z and zb below 1, on x, xb, y and yb above it, sized from the chaos_alone ac figures of each corner or from `--c-x` and `--c-z`), and prints growth_per_us and x_divergence_mv at each point with the range held at 1.6 per us. `make trim` writes the production trim table (doc/trim_table.md) from the model at every set of models that the corners and crossings use, and `make datasheet-png` draws the datasheet's plots into doc/ from the whole run in build/signoff/sonchaos (and the crossings run beside it, if there is one).
 
 The project needs `signoff`, the sign-off command of this machine image, together with ngspice, Magic, KLayout, Yosys (with read_slang), Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. Until the pending list is empty the verdict is SIGNOFF OPEN at best.
 

@@ -4,6 +4,8 @@ The chaos oscillator solves the jerk equations x' = y, y' = z, z' = -a (x + y + 
 
 The table was made on the schematic with `make chaos-band`, which writes its copies and scratch configurations under build/chaos_band/.
 
+On the drawn block (`make chaos-band BAND_ARGS=drawn`) capacitance cannot be taken away, so a point below 1 adds (1/k - 1) C_z to z and zb and a point above 1 adds (k - 1) C_x to x, xb, y and yb, as ideal bench capacitors in a copy of the core deck under build/chaos_band/drawn/. C_x and C_z are the chaos_alone ac figures of each corner. The kick of the divergence bench is a fixed charge, so it moves x by about 1/k of its size above 1 (0.87 mV at 1.15 on the drawn block at tt). A point holds there where growth_per_us is at least 1.6.
+
 ```
 nominal a = 0.3077 (Cx / Cz, 4 and 13 units)
 

@@ -32,3 +32,7 @@ Single kicks are rated from 1.13 to 11.4 per us at tt and from -0.02 to 5.0 per 
 ## Cause and fix
 
 The kick was sized for the schematic's x capacitance, and the kicks of the first set all fell within one stretch between two bursts. The kick is now sized and checked on the drawn block, the kicks span 5.3 us, and a kick that never reached 30 mV is bounded by the rate of one that reached it at the end of its window.
+
+## Kick size on the revised core
+
+Revision 3 cut the drawn x capacitance from about 0.58 pF to about 0.31 pF, so the 58 nA pulse would move x by about 2 mV and fail the bench's check. The pulse is now 31 nA for 10 ns, and each kick's rate starts from its own measured size, ln (30 mV over the size) over the time to 30 mV, with the check widened to 0.5 to 2 mV. Bench capacitance added by the drawn band (up to 15% more on x) and the sweep's smaller state capacitors move the kick by up to a factor of two, and a rate taken from a nominal 1 mV would then be off by up to ln 2 over the time to 30 mV.
