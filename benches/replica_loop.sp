@@ -22,6 +22,8 @@ vinject inject 0 dc 0 ac 1
 
 .control
 save v(vamp) v(vg)
+* an op of its own first: the ac run's own op found the replica amplifier at its rail at ff, 1.98 V, -20 C
+op
 ac dec 40 1 1g
 let loop = -v(vamp) / v(vg)
 let gain = abs(loop)

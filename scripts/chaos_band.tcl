@@ -350,8 +350,8 @@ foreach corner $corners {
         }
     }
     incr failures [expr {[llength $below] + [llength $failed]}]
-    set nominal [lsearch -real $factors 1.0]
-    if {$nominal >= 0 && 1.00 in $held} {
+    set nominal [lsearch -exact -real $factors 1.0]
+    if {$nominal >= 0 && [lindex $factors $nominal] in $held} {
         set low $nominal
         while {$low > 0 && [lindex $factors $low-1] in $held} {
             incr low -1

@@ -16,48 +16,50 @@ The circuit is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_m
 
 ## Results
 
-The figures below come from a whole `.ci/run` in a clean clone of commit 2d4d6c4, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics, and the whole macro at tt on transistors. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
+The figures below come from a whole `.ci/run` in a clean clone of commit 8357dd3, with the chaos oscillator and the multivibrator from their extracted layouts and the bias and ring from their schematics, and the whole macro at tt on transistors. That run ended SIGNOFF FAIL on three items that the next commit mends or lists as open (sign_delay, the planted output-pair fault and a stability run at ff, 1.98 V, -20 C; see signoff/pending and doc/notes/stability-op-solution.md); its figures are those of the design. The trim code comes from the production search on the model at the corner's trim point, and the model's own figures are in doc/datasheet.md. Limits are the specification's, except the rows marked as the project's own.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
 | trim code chosen on the model at 1.8 V, 27 C | 4 | 10 | 0 | |
-| slow mean frequency, trimmed (MHz) | 1.886 | 1.914 | 2.092 | 1.7 to 2.3 |
-| slow mean frequency at code 7 (MHz) | 2.185 | 1.679 | 3.104 | printed |
-| drift with the code held (%) | -0.66 | -0.61 | -0.46 | within 9 (plan) |
-| slow period sigma (% of the period) | 13.4 | 9.2 | 16.7 | 12 to 20 at tt (plan) |
-| code 7 over code 0, 64 periods each (own row) | 1.391 | 1.422 | 1.429 | 1.24 to 1.50 |
-| code 15 over code 7, 64 periods each (own row) | 1.365 | 1.362 | 1.272 | 1.20 to 1.45 |
-| slow period sigma (fast periods) | 13.48 | 7.69 | 15.53 | at least 6 |
-| fast to slow ratio | 100.8 | 83.3 | 93.2 | at least 50 (stretch 75 at tt) |
+| slow mean frequency, trimmed (MHz) | 2.015 | 1.948 | 2.239 | 1.7 to 2.3 |
+| slow mean frequency at code 7 (MHz) | 2.308 | 1.737 | 3.071 | printed |
+| drift with the code held (%) | 1.16 | 0.45 | 1.02 | within 9 (plan) |
+| slow period sigma (% of the period) | 12.29 | 11.90 | 13.45 | 12 to 20 at tt (plan) |
+| code 7 over code 0, 64 periods each (own row) | 1.345 | 1.388 | 1.354 | 1.24 to 1.50 |
+| code 15 over code 7, 64 periods each (own row) | 1.413 | 1.373 | 1.332 | 1.20 to 1.45 |
+| slow period sigma (fast periods) | 11.59 | 9.74 | 11.72 | at least 6 |
+| fast to slow ratio | 94.3 | 81.8 | 87.1 | at least 50 (stretch 75 at tt) |
 | ring frequency (MHz, own row) | 190.0 | 159.4 | 195.1 | 150 to 300 |
 | ring duty at the sampler D pin (%) | 50.102 | 50.082 | 50.119 | 49 to 51 |
 | ring duty over 20 seeds (%) | | 49.81 to 50.40 | | 49 to 51 |
-| chaos x peak to peak, 4 to 5 us (mV) | 335.8 | 269.9 | 428.4 | at least 100 |
-| chaos x peak to peak over 20 seeds (mV, own row) | | 122.5 to 329.3 | | at least 100 |
-| rail-to-rail slow edges, 3 to 5 us | 9 | 7 | 12 | at least 2 |
-| rail-to-rail slow edges over 20 seeds (own row) | | 5 to 9 | | at least 2 |
-| chaos growth, median of 8 kicks (1/us, own row) | 2.267 | 1.333 | 2.295 | at least 1.6 |
-| chaos growth over 20 seeds, 4 kicks each (1/us, own row) | | 1.07 to 3.255, 5 seeds below 1.6 | | at least 1.6 |
-| x divergence after the 1 mV kick at 5 us (mV, own row) | 365.7 | 22.9 | 124.8 | at least 100 |
-| x divergence over 20 seeds (mV, own row) | | 6.0 to 282.5, 8 seeds below 100 | | at least 100 |
+| chaos x peak to peak, 4 to 5 us (mV) | 382.0 | 254.7 | 485.0 | at least 100 |
+| chaos x peak to peak over 20 seeds (mV, own row) | | 217.8 to 353.7 | | at least 100 |
+| chaos state loads above saturation (mV, own row) | 313.4 | 326.9 | 282.7 | at least 100 at ff_hot |
+| rail-to-rail slow edges, 3 to 5 us | 9 | 7 | 14 | at least 2 |
+| rail-to-rail slow edges over 20 seeds (own row) | | 5 to 12 | | at least 2 |
+| chaos growth, median of 8 kicks (1/us, own row) | 5.697 | 3.890 | 7.452 | at least 1.6 |
+| chaos growth over 20 seeds, 4 kicks each (1/us, own row) | | 1.202 to 5.326, 1 seed below 1.6 | | at least 1.6 |
+| x divergence after the kick at 5 us (mV, own row) | 278.3 | 166.0 | 371.3 | at least 100 |
+| x divergence over 20 seeds (mV, own row) | | 2.7 to 286.3, 2 seeds below 100 | | at least 100 |
+| chaos scroll rate (MHz) | 5.61 | 4.69 | 7.55 | printed |
+| sign stage transition (% of its step, own row) | 8.94 | 9.47 | 9.03 | at most 10 |
+| sign stage delay (% of the time unit, own row) | 6.92 | 6.67 | 7.30 | at most 5 |
 | replica loop phase margin (deg) | 103.7 | 106.5 | 100.5 | at least 60 |
 | duty loop phase margin (deg) | 93.8 | 95.4 | 91.9 | at least 60 |
-| minority bits, whole macro (bits sampled) | 4 (20) | 10 (22) | 17 (38) | at least 3 |
-| macro supply current (uA) | 276.24 | 238.4 | 345.7 | at most 500 at tt |
-| poker statistic, 20 blocks, model | 7.33 to 28.17 | 10.50 to 32.62 | 8.49 to 38.16 | 1.03 to 57 |
-| model sigma against the core (%) | 11.47 | | | at most 20 |
+| minority bits, whole macro (bits sampled) | 7 (22) | 10 (22) | 18 (39) | at least 3 |
+| macro supply current (uA) | 297.5 | 255.1 | 373.4 | at most 500 at tt |
+| poker statistic, 20 blocks, model | 4.18 to 30.04 | 8.29 to 35.45 | 4.99 to 30.02 | 1.03 to 57 |
+| model sigma against the core (%) | 10.83 | | | at most 20 |
 | logic bench failures | 0 | | | 0 |
 | flow setup and hold slack (ns), violations | 12.888, 0.0842, 0 | | | at least 0, 0 |
 
 The macro's ss_cold and ff_hot runs co-simulate the 123 cells of the logic beyond the sampler flop and the synchroniser's first stage in Icarus, so their supply currents leave out the logic's; the supply current row is judged at tt, where every device is on transistors.
 
-The chaos is too slow at ss_cold: a 1 mV kick of x needs more than 2 us to reach 30 mV at half of the kicks, and 5 of 20 mismatch seeds grow more slowly than 1.6 per us, one fresh bit per slow period at 2.3 MHz. The growth bench replaced the single kick, whose figure moved from 154.1 to 23.9 mV at ss_cold when only the time steps before the kick changed (doc/notes/chaos-growth-bench.md). Both growth rows and both divergence rows stand in signoff/pending, and the fix belongs to the chaos oscillator's revision 3.
-
-The model's slow period sigma agreed with the core's within 11.47% at tt in this run, against 24.09% before. The model is unchanged; the core's sigma over its 64 periods moved from 63.71 to 70.92 ns when the core runs moved to the KLU solver, a scatter of one 64-period window that the agreement over 256 periods of the plan is meant to remove.
+The revised chaos oscillator grows a kick fast at every corner, and its scroll rate (4.7 to 7.6 MHz) lies above the slow frequency at code 15 (2.37 to 4.04 MHz). One of the 20 ss_cold mismatch seeds (seed 15) is periodic on the drawn block, although every seed held on the schematic; the drawn a is 7.8% above the unit count, because the states' stray capacitance (17.6 to 23.6% on x) is over its 10% budget (doc/notes/chaos-mismatch-pairs.md). The slow period sigma at tt, 12.29%, is near the low end of the plan's 12 to 20%.
 
 ## Run times
 
-One `.ci/run` at 2d4d6c4 took 47.5 minutes of wall time in a clean clone on 8 cores with an empty HOME. The main configuration's rows took 37.8 minutes, set by its three macro runs (36.6, 34.8 and 37.5 minutes of wall time at tt, ss_cold and ff_hot, all started at once), and its faults 7.0 minutes after them; the crossings configuration (14 points) took 46.8 minutes beside it on its share of the cores, and the checks of the two drawn blocks' configurations 104 and 325 s.
+One `.ci/run` at 8357dd3 took 35.4 minutes of wall time in a clean clone on 8 cores with an empty HOME, and ended SIGNOFF FAIL (see Results): the main configuration's rows took 27.5 minutes and its faults 5.6 minutes, and the crossings configuration 35.1 minutes beside it. The table below is from the run at 2d4d6c4 (47.5 minutes), before the chaos oscillator's revision, and was not measured again; the divergence bench's ngspice time on the revised drawn block was 794.6 s at tt in the run at 8357dd3.
 
 | bench | CPU time of one run at tt | notes |
 |---|---|---|
@@ -76,16 +78,18 @@ Each time above is the user and system time of `signoff sim signoff/sonchaos.tom
 
 `make crossings` at 9594134 ran startup, stability, divergence, ring and trim_span at all 22 points in 41.9 minutes of wall time on 8 cores (281 CPU minutes), with `make sim` beside it. The grid found the chaos at rest or barely growing at 1.98 V and 85 C (fs 1 mV peak to peak, tt 0.242 per us, ss 0.819 per us) and at ss, 1.98 V, -20 C (1.134 per us), single kicks under 100 mV at three more points whose growth held, a duty of 48.653% at fs, 1.62 V, 85 C, and a low trim step of 1.5015 at ff, 1.62 V, 85 C, against 1.24 to 1.50; over the 22 points the low step lay from 1.3533 to 1.5015 and the high step from 1.2996 to 1.4309. Each of those points is kept in CI's crossings configuration with the shortest bench that shows it, as are the points where a row failed before (doc/notes/crossings-ci-points.md), and each failing row stands in signoff/pending.
 
+The whole grid has not been run on the revised chaos oscillator, so doc/crossings.md still holds the grid of 9594134. In the run at 8357dd3 CI's crossings configuration (14 points) met startup_chaos and chaos_load_margin at fs, 1.98 V, 85 C (the point where the earlier chaos rested on an equilibrium), and the divergence, growth and trim-step rows at all their kept points; its ring duty at fs, 1.62 V, 85 C is unchanged (48.653%).
+
 The two drawn blocks pass DRC (KLayout and Magic) and LVS in their own configurations, whose benches simulate the extracted netlists (same run):
 
 | block | area | block bench | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sonchaos_chaos | 46,356 um2 | x peak to peak, bench currents (mV) | 339.7 | 276.4 | 434.8 |
+| sonchaos_chaos | 16,632 um2 | x peak to peak, bench currents (mV) | 358.3 | 281.2 | 469.5 |
 | sonchaos_mvib | 19,921 um2 | frequency, bench currents of code 7 (MHz) | 2.370 | 1.798 | 3.252 |
 
 The logic's flow bench routes the gated logic (187 cells with the flow's own) with a worst setup slack of 12.888 ns on the slow library and a worst hold slack of 0.0842 ns on the fast one, a removal check on the gated flip-flops, both with the 5% derate, and no DRC, antenna or unrouted-net violation. The routed netlist joins fast to the sampler's D pin with no other cell on the net.
 
-The sign stage's 10 to 90% transition (sign bench, chaos schematic) is 13.8%, 15.1% and 13.0% of its step at tt, ss_cold and ff_hot, above the 10% of the plan. The chaos band sweep (doc/chaos-band.md) was made on the schematic with the earlier output pair and multivibrator, and held 20 of its 21 points.
+The chaos oscillator's drawn band (`make chaos-band BAND_ARGS=drawn` at tt, doc/chaos-band.md) held at every factor from 0.85 to 1.15 of the drawn a, from 4.251 to 6.791 per us. The growth sweep that chose its time unit (doc/growth-sweep.md) ran on the first revised cut, whose pairs were smaller.
 
 ![macro run at tt](doc/macro_tt.png)
 

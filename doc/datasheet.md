@@ -6,7 +6,7 @@ The bits are raw. The macro has no on-line health test and no conditioning.
 
 ## Entropy
 
-ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. No device-noise figure is given, because none was simulated. The chaos is judged by its growth rate: the median over eight kicks of about 1 mV on the state x of the rate at which the difference of two transistor runs grows to 30 mV, against ln 2 times 2.3 MHz, one fresh bit per slow period at the fastest allowed frequency. In the run below the extracted core meets it at tt and ff_hot and misses it at ss_cold and at 5 of the 20 mismatch seeds there, and the chaos rests on an equilibrium or grows too slowly at 1.98 V and 85 C (see Open items), so at those points the simulated jitter is not shown to give a fresh bit each period.
+ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. No device-noise figure is given, because none was simulated. The chaos is judged by its growth rate: the median over eight kicks of about 1 mV on the state x of the rate at which the difference of two transistor runs grows to 30 mV, against ln 2 times 2.3 MHz, one fresh bit per slow period at the fastest allowed frequency. The tables of this datasheet are from runs A and C at 2d4d6c4, before the chaos oscillator's revision 3. The revised oscillator (whole run at 8357dd3, extracted, figures in the README) grows a kick at 5.697, 3.890 and 7.452 per us at tt, ss_cold and ff_hot and runs at every kept crossing, including fs, 1.98 V, 85 C, where the earlier one rested on an equilibrium, but one of the 20 ss_cold mismatch seeds is periodic on the drawn block (1.202 per us), so for that seed the simulated jitter is not shown to give a fresh bit each period.
 
 ## Ports
 
@@ -105,17 +105,15 @@ The loop phase margin is the lower of the multivibrator's replica loop and the r
 
 ## Open items
 
-The rows and parts below stand in signoff/pending, so no release is cut yet.
+The rows and parts below stand in signoff/pending, so no release is cut yet. They are those of the revised core after the run at 8357dd3.
 
 | item | state |
 |---|---|
-| chaos_growth | 1.333 per us at ss_cold against at least 1.6, 4 of 8 kicks reaching 30 mV; over 20 seeds 5 below 1.6 (1.07 to 1.548) |
-| chaos_divergence | 22.9 mV at ss_cold against at least 100; over 20 seeds 8 below 100 mV. One kick follows numerical detail, and the growth row judges the chaos |
-| crossings, chaos | at fs, 1.98 V, 85 C the states rest on an equilibrium (1 mV peak to peak); growth 0.242 per us at tt, 1.98 V, 85 C, 0.819 at ss, 1.98 V, 85 C and 1.134 at ss, 1.98 V, -20 C; single kicks under 100 mV at six points |
+| chaos_growth_mismatch, chaos_divergence_mismatch | on the revised drawn block (run at 8357dd3) seed 15 of 20 at ss_cold is periodic (1.202 per us, 2.7 mV) and seed 9 gives 61.8 mV for its single kick; every seed held on the schematic |
+| chaos stray capacitance | x carries 20.52% beyond its MIM units at tt against 10%, the spread is 8.84 points against 3 and a_drawn is 7.84% above the unit count against 5% |
+| sign_delay | 6.67 to 7.30% of the time unit on the drawn block against 5% (3.95 to 4.17% on the schematic) |
+| output-pair fault | the planted fault no longer reaches the drawn block, which layout/chaos.tcl wires without reading the schematic |
 | crossings, ring duty | 48.653% at fs, 1.62 V, 85 C against 49 to 51 |
-| crossings, trim step | code 7 over code 0 is 1.5015 at ff, 1.62 V, 85 C against 1.24 to 1.50 |
-| growth sweep | the sweep that chooses the chaos time unit and the output pair's depth is not built yet |
-| area | chaos oscillator 46,356 um2 and multivibrator 19,921 um2 drawn, 0.066 mm2 against the plan's 0.05 mm2 |
 
 ## Plots
 
