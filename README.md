@@ -55,7 +55,7 @@ The figures below come from a whole `.ci/run` in a clean clone of commit 8357dd3
 
 The macro's ss_cold and ff_hot runs co-simulate the 123 cells of the logic beyond the sampler flop and the synchroniser's first stage in Icarus, so their supply currents leave out the logic's; the supply current row is judged at tt, where every device is on transistors.
 
-The revised chaos oscillator grows a kick fast at every corner, and its scroll rate (4.7 to 7.6 MHz) lies above the slow frequency at code 15 (2.37 to 4.04 MHz). One of the 20 ss_cold mismatch seeds (seed 15) is periodic on the drawn block, although every seed held on the schematic; the drawn a is 7.8% above the unit count, because the states' stray capacitance (17.6 to 23.6% on x) is over its 10% budget (doc/notes/chaos-mismatch-pairs.md). The slow period sigma at tt, 12.29%, is near the low end of the plan's 12 to 20%.
+The revised chaos oscillator grows a kick fast at every corner, and its scroll rate (4.7 to 7.6 MHz) lies above the slow frequency at code 15 (2.37 to 4.04 MHz). One of the 20 ss_cold mismatch seeds (seed 15) is periodic on the drawn block, although every seed held on the schematic; the drawn a is 7.8% above the unit count, because the states' stray capacitance (17.6 to 23.6% on x) is over its 10% budget (doc/notes/chaos-mismatch-pairs.md). The mismatch rows are run at code 7 only, so they do not cover a die at the code that its own trim chooses. The slow period sigma at tt, 12.29%, is near the low end of the plan's 12 to 20%.
 
 ## Run times
 
@@ -105,7 +105,7 @@ The macro transient above (`make sim` in a clean clone of 9594134, 4 minority bi
 | trim0 to trim3 | input | slow frequency trim code, I0 = Iu (18 + code), I0 = 5 uA at code 7 |
 | rnd | output | last sampled bit, in the clk domain, reset to 0 |
 | rnd_valid | output | one clk cycle high for each new bit |
-| count_start | input | starts a period measurement, synchronous to clk, one or more cycles high |
+| count_start | input | starts a period measurement, synchronous to clk, one or more cycles high, taken from the third clk edge after rst_n is released |
 | count0 to count10 | output | clk cycles over 16 slow periods, 2047 if slow stops |
 | count_done | output | the count is final, cleared by count_start |
 
@@ -113,7 +113,7 @@ The macro transient above (`make sim` in a clean clone of 9594134, 4 minority bi
 
 rtl/sonchaos_logic.sv holds the sampler, the clk-domain synchronisers, the bit capture and the period counter. The sampler flip-flop takes fast on each rising edge of slow. A rising edge of slow reaches the capture at the third clk edge after it, which loads the sampled bit into rnd and asserts rnd_valid for one cycle. The slow synchroniser and the edge detect reset to 1, so a slow that is high when reset is released gives no bit.
 
-The period counter measures the trimmed slow period in clk cycles. count_start, high for one or more cycles, clears count and count_done. The first synchronised rising edge of slow after it starts the count, and the 16th edge after that stops it and asserts count_done, so count holds the clk cycles of 16 slow periods (400 at 2 MHz). If the 16th edge has not come 2047 cycles after the last cycle of count_start, count is set to 2047 and count_done is asserted. A new count_start restarts a measurement at any time. The counter's registers are clocked through the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1), enabled by count_start or counting, so they hold still between measurements.
+The period counter measures the trimmed slow period in clk cycles. count_start, high for one or more cycles, clears count and count_done. The first synchronised rising edge of slow after it starts the count, and the 16th edge after that stops it and asserts count_done, so count holds the clk cycles of 16 slow periods (400 at 2 MHz). If the 16th edge has not come 2047 cycles after the last cycle of count_start, count is set to 2047 and count_done is asserted. A new count_start restarts a measurement at any time from the third clk edge after rst_n is released. An earlier one is ignored, and count_done stays low. The counter's registers are clocked through the kit's clock-gate cell (sky130_fd_sc_hd__dlclkp_1), enabled by count_start or counting, so they hold still between measurements.
 
 | register | bits | reset | function |
 |---|---|---|---|

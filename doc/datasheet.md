@@ -6,7 +6,7 @@ The bits are raw. The macro has no on-line health test and no conditioning.
 
 ## Entropy
 
-ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. No device-noise figure is given, because none was simulated. The chaos is judged by its growth rate: the median over eight kicks of about 1 mV on the state x of the rate at which the difference of two transistor runs grows to 30 mV, against ln 2 times 2.3 MHz, one fresh bit per slow period at the fastest allowed frequency. The tables of this datasheet are from runs A and C at 2d4d6c4, before the chaos oscillator's revision 3. The revised oscillator (whole run at 8357dd3, extracted, figures in the README) grows a kick at 5.697, 3.890 and 7.452 per us at tt, ss_cold and ff_hot and runs at every kept crossing, including fs, 1.98 V, 85 C, where the earlier one rested on an equilibrium, but one of the 20 ss_cold mismatch seeds is periodic on the drawn block (1.202 per us), so for that seed the simulated jitter is not shown to give a fresh bit each period.
+ngspice's devices are silent in a transient analysis, so every simulated bit owes its value to the deterministic chaos of the oscillator, and the entropy claims of this datasheet rest on the chaos alone. No device-noise figure is given, because none was simulated. The chaos is judged by its growth rate: the median over eight kicks of about 1 mV on the state x of the rate at which the difference of two transistor runs grows to 30 mV, against ln 2 times 2.3 MHz, one fresh bit per slow period at the fastest allowed frequency. The tables of this datasheet are from runs A and C at 2d4d6c4, before the chaos oscillator's revision 3. The revised oscillator (whole run at 8357dd3, extracted, figures in the README) grows a kick at 5.697, 3.890 and 7.452 per us at tt, ss_cold and ff_hot and runs at every kept crossing, including fs, 1.98 V, 85 C, where the earlier one rested on an equilibrium, but one of the 20 ss_cold mismatch seeds is periodic on the drawn block (1.202 per us). On such a die the multivibrator locks to the chaos, the slow period stops jittering and the sampled bits repeat.
 
 ## Ports
 
@@ -19,7 +19,7 @@ ngspice's devices are silent in a transient analysis, so every simulated bit owe
 | trim0 to trim3 | input | slow frequency trim code (trim0 is the least significant bit) |
 | rnd | output | last sampled bit, in the clk domain, reset to 0 |
 | rnd_valid | output | high for one clk cycle for each new bit |
-| count_start | input | starts a period measurement, synchronous to clk, high for one or more cycles |
+| count_start | input | starts a period measurement, synchronous to clk, high for one or more cycles, taken from the third clk edge after rst_n is released |
 | count0 to count10 | output | clk cycles over 16 slow periods, 2047 if slow stops |
 | count_done | output | the count is final, cleared by count_start |
 
@@ -109,11 +109,12 @@ The rows and parts below stand in signoff/pending, so no release is cut yet. The
 
 | item | state |
 |---|---|
-| chaos_growth_mismatch, chaos_divergence_mismatch | on the revised drawn block (run at 8357dd3) seed 15 of 20 at ss_cold is periodic (1.202 per us, 2.7 mV) and seed 9 gives 61.8 mV for its single kick; every seed held on the schematic |
+| chaos_growth_mismatch, chaos_divergence_mismatch | on the revised drawn block (run at 8357dd3) seed 15 of 20 at ss_cold is periodic (1.202 per us, 2.7 mV) and seed 9 gives 61.8 mV for its single kick; every seed held on the schematic. The mismatch rows are run at code 7 only, so they do not cover a die at the code that its own trim chooses. |
 | chaos stray capacitance | x carries 20.52% beyond its MIM units at tt against 10%, the spread is 8.84 points against 3 and a_drawn is 7.84% above the unit count against 5% |
 | sign_delay | 6.67 to 7.30% of the time unit on the drawn block against 5% (3.95 to 4.17% on the schematic) |
 | output-pair fault | the planted fault no longer reaches the drawn block, which layout/chaos.tcl wires without reading the schematic |
 | crossings, ring duty | 48.653% at fs, 1.62 V, 85 C against 49 to 51 |
+| five-stage ring | the fast ring is three steered cells, and the five-stage current-starved ring is not built yet |
 
 ## Plots
 
